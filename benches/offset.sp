@@ -1,0 +1,73 @@
+Input offset of the core by bisection on a DC differential input
+.param cm=0.4 vin=0
+.include $ROOT/spice/core.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies: core blocks, drivers and capture flop apart
+Vbias vdd_bias 0 {vdd}
+Vamp vdd_amp 0 {vdd}
+Vlatch vdd_latch 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Vflop vflop 0 {vdd}
+
+* 20 MHz clock, rising edges at 25, 75 and 125 ns
+Vclk clk_src 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+Xclk vdrv 0 clk_src clk clk_b clock_driver
+
+* sequencer inputs held in the run state
+Vhigh high_src 0 {vdd}
+Vlow low_src 0 0
+Xlatch_en_drv vdrv 0 high_src latch_en logic_driver
+Xready_drv vdrv 0 high_src seq_ready logic_driver
+Xbias_pd_drv vdrv 0 low_src seq_bias_pd logic_driver
+Xamp_pd_drv vdrv 0 low_src seq_amp_pd logic_driver
+Xhold_drv vdrv 0 low_src seq_hold logic_driver
+Xpd_drv vdrv 0 low_src pd logic_driver
+
+* DC input under search
+Vin vin_node 0 {vin}
+Vcm cm 0 {cm}
+Xin vin_node cm inp inn input_source
+
+* core and the ADC's flop, clocked on the falling edge
+Xcore vdd_bias vdd_amp vdd_latch vdd_logic 0 inp inn clk pd latch_en
++ seq_ready seq_bias_pd seq_amp_pd seq_hold clk_seq ready out core
+Xcapture vflop 0 clk_b out qout capture
+
+.control
+* mismatch check: threshold difference of the preamp pair at the operating point
+op
+let pair_dvth_mv = (@m.xcore.xpre.xminp.msky130_fd_pr__pfet_01v8_lvt[vth] - @m.xcore.xpre.xminn.msky130_fd_pr__pfet_01v8_lvt[vth])*1e3
+let bias_ua = -i(vbias)*1e6
+echo "pair_dvth_mv = $&pair_dvth_mv"
+echo "bias_ua = $&bias_ua"
+
+* bisection from +-20 mV in ten steps
+* Each step is three clock cycles from the operating point, and the decision of the edge at 125 ns
+* is read from the flop after the falling edge at 150 ns. The bounds live in shell variables,
+* because every transient opens a new plot.
+set low = -20e-3
+set high = 20e-3
+repeat 10
+  let middle = ($low + $high)/2
+  alterparam vin = $&middle
+  reset
+  tran 0.1n 160n 0 0.5n
+  meas tran q_level find v(qout) at=155n
+  let threshold = v(vdrv)[0]/2
+  let middle = ($low + $high)/2
+  if q_level > threshold
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+end
+
+* the trip point lies between the last two bounds
+let offset_mv = ($low + $high)/2*1e3
+let resolution_mv = ($high - $low)*1e3
+echo "resolution_mv = $&resolution_mv"
+echo "offset_mv = $&offset_mv"
+.endc
+.end

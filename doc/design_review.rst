@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, and reviewed again later by
+reading the plan against the specification. Each finding below is kept with the case that breaks
+the design, how bad it is, what was changed, and the bench or run that now covers it. Where the
+circuit departs from the plan, the reason is given here too.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff, 85 C and 0.2 V of common mode the diode loads must run near 0.1 V of overdrive to keep
+       the pair's drains below the common mode plus its threshold, so plain diode loads give a gain
+       near 1.5, and the latch then dominates offset and noise.
+     - blocks offset and noise
+     - A cross-coupled nfet_01v8 pair across the outputs at about 0.7 of the diodes' gm, kept below
+       the point where the load latches.
+     - preamp bench (gain and hysteresis at 0.2 and 0.6 V), offset and noise rows at both common modes
+   * - 2
+     - Power-down holds vbp_gen at vdd, the very state in which the start-up injects, so the start-up
+       current flows for the whole sleep.
+     - blocks power-down current
+     - A series device in the start-up path that is off while bias_pd is high.
+     - current bench, power-down current of each block printed beside the total
+   * - 3
+     - pd rising 0.3 to 3 ns after a clock edge stops the StrongARM part-way, and the SR latch settles
+       either way after ready has fallen.
+     - breaks function
+     - Set and reset of the SR latch are blocked while pd is high or ready is low. Every sequencer
+       flop that a runt clock can reach is reset by pd, except held_ok.
+     - function bench: pd at 0.3, 1, 2 and 3 ns after a rising edge and from a rising-edge flop;
+       any move of out while ready is low counts as an error
+   * - 4
+     - ready rises half a cycle before the first decision, so a rising-edge flop takes the stale bit
+       with ready high.
+     - breaks function at the flop
+     - out and ready are sampled on the falling edge of clk.
+     - function and wakeup benches count decisions from a falling-edge dfxtp_1
+   * - 5
+     - A slow supply ramp seeds the generator through its gate capacitance, so the start-up bench passes
+       with the start-up circuit removed.
+     - false pass
+     - The startup bench releases bias_pd at 90% of a supply ramp with the hold capacitor and tail load
+       attached, and also runs a plain ramp; the worse counts.
+     - startup bench (bias_startup row)
+   * - 6
+     - With N_REC at 30 cycles, a one-conversion burst (11 cycles) leaves held_ok clear and the next wake
+       is cold.
+     - loses the main figure in use
+     - N_REC comes from a measured warm restart of the generator alone, at most 10 cycles.
+     - restart bench (bias_restart row); function bench runs a one-conversion burst, a 5 us sleep and a
+       warm wake that must meet the wake-up limit
+   * - 7
+     - A burst that ends on the reconnection edge closes the switch 1.2 ns after pd, while the generator
+       is already being pulled up.
+     - eats hold margin
+     - The hold switch is driven by pd or hold_q through a kit or2 in the clock gate, so pd opens it
+       directly.
+     - function bench enters power-down on the N_REC edge and checks the wake that follows
+   * - 8
+     - A bench clock buffer on the measured supply draws more than the whole power-down limit, and short
+       PMOS devices that hold vdd in power-down leak hundreds of nA.
+     - blocks power-down current
+     - Every bench driver and flop sits on its own supply. Every PMOS that holds vdd in power-down is
+       pfet_01v8_hvt or at least 1 um long, and the clock enters the and-gate on its A pin.
+     - current bench at every corner, with the sequencer as its netlist of kit cells
+   * - 9
+     - With the held node at vdd, a 2 pF hold capacitor at cap high must be slewed by the start-up before
+       the mirror conducts, so ready at a fixed N_COLD can come while the tail is still off.
+     - breaks function at ss, near the 2 us limit
+     - A 1 pF hold capacitor. N_COLD comes from the cold-start bench at ss, -40 C with the held node
+       starting at vdd and at vss.
+     - coldstart bench (cold_start row), both starting points in one run
+   * - 10
+     - Offset found by slow input ramps costs about 30 us of transient a sample, more than all other
+       benches together.
+     - eats the CI time
+     - Each offset sample finds its trip point by bisection on a DC input within one run.
+     - offset bench; the CI log prints its wall time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - pd rising while clk is high makes a falling edge of clk_seq while pd resets the flops that feed
+       held_ok. If held_ok could change on that edge, a good held bias would be marked cold and the next
+       wake would take up to 1.9 us.
+     - loses the main figure
+     - held_ok changes only on a rising edge of clk_seq, and its next value equals its present one
+       whenever ready is low, so neither pd edge can move it.
+     - function bench (warm wakes after pd at 0.3 to 3 ns after an edge); a gate-level sweep of pd over a
+       clock period is still open
+   * - 12
+     - A release just before a falling edge: the flop that samples the release can miss the edge while
+       held_ok is cleared on it, which leaves the cold-wake state with a good held bias.
+     - loses the main figure
+     - held_ok is cleared at a rising edge, and only once ready is already high.
+     - function bench (releases 2 ns before a falling edge); a gate-level sweep of the release is still open
+   * - 13
+     - A release just before a falling edge gives the preamplifier only 25 ns before the first decision,
+       and no bench tested that phase.
+     - wrong first decision
+     - None needed in the circuit.
+     - wakeup bench times a release 1 ns after and one 2 ns before a falling edge and reports the worse;
+       the function bench releases at both phases
+   * - 14
+     - Decision time and offset were planned on the schematic core only, while the limit is for the
+       extracted core.
+     - false pass
+     - The drawn preamp, StrongARM and SR latch will replace their schematics in the core for the
+       decision, offset and model benches.
+     - not built yet (layout), listed as open
+   * - 15
+     - After a sleep longer than the hold time, held_ok is still set, so the macro wakes warm on a drooped
+       bias and flags wrong decisions as valid.
+     - wrong decisions with ready high
+     - rst_n must be pulsed before the release after any sleep longer than the hold time, which the
+       ports table of the datasheet states.
+     - function bench pulses rst_n during a sleep and checks the cold start that follows

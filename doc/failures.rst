@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and the fix. Figures come from
+`signoff sim` runs of the named bench at the named corner.
+
+Bias generator
+--------------
+
+Start-up stalled with the hold capacitor attached
+   The first start-up was a source follower from vbp_gen into the NMOS gate. With the 1 pF hold
+   capacitor on vbp_gen its push faded as vbp_gen fell, and the generator stuck near 1.06 V with a
+   few nA of current (tt, -40 C). The start-up now senses the current of the 1x device and holds its
+   injector on until the mirror really conducts, pulling vbp_gen down through a series device that is
+   off while bias_pd is high.
+
+Start-up gate on the wrong node passed the start-up row
+   With the injector's gate tied to vdd, so that it never lets go, start_us still came out at
+   0.83 to 0.90 us, inside the limit, with hundreds of uA in the tail. The startup bench now also
+   prints the loop gain at the operating point, which the stuck injector drives negative, and the
+   bias_loop_gain row holds it between 0 and 1.
+
+Kit model bins that fail at ss
+   A pfet_01v8 of 0.42/20 and a pfet_01v8_hvt of 0.42/0.5 fail BSIM4's parameter check at ss in
+   plain ngspice (negative Dsub and Pclm). The pull-up is two 0.42/10 devices in series and the
+   clamp is at L = 0.15.
+
+Preamplifier
+------------
+
+Gain below 4 at ff, 85 C and 0.2 V
+   Diode loads and a cross-coupled pair alone gave a gain of 2.8 there, because the input pair's
+   output conductance reaches 23 uS at only 0.2 V across it. Bleed sinks of 10 uA a side now take
+   over half of each side's current past the loads, which lowers their Vgs and gm, and the gain is
+   5.2 at that corner.
+
+Slow settling from amp_pd
+   The first bleed mirror had 40 um2 of gate on 5 uA and took 26 to 33 ns to settle after amp_pd
+   fell, beyond the 25 ns that a release just before a falling edge allows. A 10 um2 mirror settles
+   in 9 to 14 ns.
+
+Current over budget
+   Eight tail units and one bleed unit drew 45 uA. Seven tail units and the bleed unit draw 40 uA
+   at tt, and the gain at ff, 85 C rose to 5.2.
+
+Latches
+-------
+
+SR latch delay over its budget at ss
+   With minimum-size hvt PMOS the SR latch took 0.93 ns at ss, -40 C, 1.7 V. Upsizing brought it to
+   0.79 ns, still above its 0.7 ns share but inside the 5 ns decision time with 1.8 ns to spare.
+
+SR latch metastable from the operating point
+   The DC operating point leaves the NAND latch near 0.85 V on both sides, which draws 172 uA at
+   ff, 85 C, and an initial condition on out alone does not set it (out moved 0.02 ns into the run).
+   Every bench now sets the latch's two nodes with an initial condition.
+
+Benches and tools
+-----------------
+
+Two co-simulated sequencers in one run crash ngspice
+   A deck with two macros, each holding a d_cosim instance of the same Verilator library, ended in
+   a segmentation fault. The shim that vlnggen builds keeps its state in static variables, so one
+   library serves one instance. The coldstart bench runs its two starting points (held node at vdd
+   and at vss) as two transients of one macro, with alterparam and reset between them.
+
+Control-language traps in ngspice
+   Vectors made in one plot are gone after the next analysis, `{vdd}` is not expanded inside
+   `.control`, and a failed measure voids the run. The benches carry values across in shell
+   variables, read the supply from a node, and list the measures that a search expects to fail.

@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Decisions and wake-up times of the whole macro, read from a bench's waveforms."""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy
+
+
+class BadInput(Exception):
+    pass
+
+
+# waveform file
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real transient plot, by lower-case name without v()."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BadInput(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", "replace").split("\n")
+    fields = {}
+    names = []
+    for number, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [row.split()[1] for row in header[number + 1:] if row.strip()]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BadInput(f"{path}: header lacks the number of variables or points")
+    if fields.get("Flags", "").split()[:1] != ["real"] or len(names) != count or names[0] != "time":
+        raise BadInput(f"{path}: not a real transient plot of {count} variables")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 2:
+        raise BadInput(f"{path}: {len(body)} bytes of data where {8 * count * points} were announced")
+    table = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise BadInput(f"{path}: data holds non-numbers or time runs backwards")
+    return {_plain(name): table[:, column] for column, name in enumerate(names)}
+
+
+def _plain(name):
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def vector(wave, name):
+    if name not in wave:
+        raise BadInput(f"the waveforms have no vector {name} (they have {', '.join(sorted(wave))})")
+    return wave[name]
+
+
+# signal helpers
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level upwards (or downwards), by linear interpolation."""
+    above = value > level
+    index = numpy.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample(time, value, when):
+    return numpy.interp(when, time, value)
+
+
+# rules
+
+SETTLE = 10e-9       # flop output read this long after the falling edge that captured it
+HALF_PERIOD = 25e-9  # decision window after an enabled rising edge
+
+
+def decisions(wave, vdd):
+    """Each captured decision: its rising edge, the falling edge that captured it, ready and out as captured, and the expected bit."""
+    time = vector(wave, "time")
+    clk = vector(wave, "clk")
+    rises = crossings(time, clk, vdd / 2, True)
+    falls = crossings(time, clk, vdd / 2, False)
+    rows = []
+    for fall in falls:
+        earlier = rises[rises < fall]
+        if not len(earlier) or fall + SETTLE > time[-1]:
+            continue
+        edge = earlier[-1]
+        rows.append({
+            "edge": edge,
+            "fall": fall,
+            "ready": sample(time, vector(wave, "qready"), fall + SETTLE) > vdd / 2,
+            "out": sample(time, vector(wave, "qout"), fall + SETTLE) > vdd / 2,
+            "expected": sample(time, vector(wave, "vin"), edge) > 0,
+            "window": sample(time, vector(wave, "window"), fall) > 0.5 if "window" in wave else False,
+        })
+    if not rows:
+        raise BadInput("the clock has no rising edge followed by a captured falling edge")
+    return rows
+
+
+def count_errors(wave, vdd):
+    """Wrong decisions with ready captured high, missing ones inside the window, and out crossings while ready is low."""
+    rows = decisions(wave, vdd)
+    wrong = sum(row["ready"] and row["out"] != row["expected"] for row in rows)
+    missing = sum(row["window"] and not row["ready"] for row in rows)
+    time = vector(wave, "time")
+    out, ready = vector(wave, "out"), vector(wave, "ready")
+    moves = numpy.concatenate([crossings(time, out, vdd / 2, True), crossings(time, out, vdd / 2, False)])
+    early = int(numpy.sum(sample(time, ready, moves) < vdd / 2))
+    valid = sum(row["ready"] for row in rows)
+    return {"errors": wrong + missing + early, "wrong": wrong, "missing": missing, "early_moves": early, "decisions": valid}
+
+
+def wake_times(wave, vdd):
+    """For each release of pd (those where a vector measure is high, if there is one): the time to the first
+    decision after ready, or None where that decision is wrong or does not move out."""
+    time = vector(wave, "time")
+    releases = crossings(time, vector(wave, "pd"), vdd / 2, False)
+    if "measure" in wave:
+        releases = releases[sample(time, wave["measure"], releases) > 0.5]
+    ready = vector(wave, "ready")
+    out = vector(wave, "out")
+    rises = crossings(time, vector(wave, "clk"), vdd / 2, True)
+    rows = decisions(wave, vdd)
+    results = []
+    for release in releases:
+        ups = crossings(time, ready, vdd / 2, True)
+        ups = ups[ups > release]
+        if not len(ups):
+            results.append(None)
+            continue
+        edges = rises[rises > ups[0]]
+        row = next((row for row in rows if len(edges) and abs(row["edge"] - edges[0]) < 1e-12), None)
+        if row is None or not row["ready"] or row["out"] != row["expected"]:
+            results.append(None)
+            continue
+        moves = crossings(time, out, vdd / 2, row["expected"])
+        moves = moves[(moves > row["edge"]) & (moves < row["edge"] + HALF_PERIOD)]
+        results.append(moves[0] - release if len(moves) else None)
+    if not len(releases):
+        raise BadInput("pd is never released")
+    return results
+
+
+# bench entry points
+
+def _vdd(wave):
+    level = float(numpy.median(vector(wave, "vdd")))
+    if not 1.0 < level < 2.5:
+        raise BadInput(f"the supply reads {level} V")
+    return level
+
+
+def report(bench, waves):
+    """The figures that a bench prints, as (name, value) pairs, from its waveforms by file name."""
+    if bench == "function":
+        wave = waves["function"]
+        return list(count_errors(wave, _vdd(wave)).items())
+    if bench == "wakeup":
+        wave = waves["wakeup"]
+        times = wake_times(wave, _vdd(wave))
+        lines = [("wake_errors", sum(value is None for value in times))]
+        lines += [(f"wake{number}_ns", value * 1e9) for number, value in enumerate(times, 1) if value is not None]
+        return lines + ([("wakeup_ns", max(times) * 1e9)] if None not in times else [])
+    if bench == "coldstart":
+        times = {start: wake_times(waves[f"coldstart_{start}"], _vdd(waves[f"coldstart_{start}"])) for start in ("hi", "lo")}
+        if any(len(found) != 1 for found in times.values()):
+            raise BadInput("each cold-start run must release pd once")
+        lines = [("cold_errors", sum(found[0] is None for found in times.values()))]
+        lines += [(f"cold_{start}_us", found[0] * 1e6) for start, found in times.items() if found[0] is not None]
+        lines += [(f"held_start_{start}_v", float(waves[f"coldstart_{start}"][HELD][0])) for start in times if HELD in waves[f"coldstart_{start}"]]
+        return lines + ([("coldstart_us", max(found[0] for found in times.values()) * 1e6)] if lines[0][1] == 0 else [])
+    raise BadInput(f"unknown bench {bench}")
+
+
+HELD = "xdut.xcore.vbp_held"
+FILES = {"function": ["function"], "wakeup": ["wakeup"], "coldstart": ["coldstart_hi", "coldstart_lo"]}
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: decisions.py function|wakeup|coldstart [FOLDER]", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if argv[1] not in FILES:
+            raise BadInput(f"unknown bench {argv[1]}")
+        lines = report(argv[1], {name: read_raw(folder / f"{name}.raw") for name in FILES[argv[1]]})
+    except BadInput as error:
+        print(f"decisions.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) and not math.isnan(value) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

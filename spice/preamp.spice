@@ -1,0 +1,41 @@
+* Preamplifier: PMOS-input pair, diode and cross-coupled NMOS loads, bleed sinks
+.subckt preamp vdd vss inp inn vbp amp_pd outp outn
+
+* tail
+XMt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit, 7 x 5 uA with the bleed's unit making 40 uA
+XMt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down switch below the tail
+XMpd common amp_pd tail vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; wide for a small drop at ss
+
+* input pair
+XMinp outn inp common vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 40 um2 for 2.5 mV sigma
+XMinn outp inn common vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 40 um2 for 2.5 mV sigma
+
+* diode loads
+XMdp outp outp vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; low Vgs keeps the pair saturated at 0.2 V
+XMdn outn outn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+
+* cross-coupled pair
+XMxp outp outn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; 0.71 of the diode gm at equal Vgs
+XMxn outn outp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* bleed sinks, 10 uA from each output
+* Over half of each side's current bypasses the loads, which lowers their Vgs and their gm.
+* Without it the pair leaves saturation at 0.2 V, ff, 85 C and the gain falls below 4.
+XMbr bleed_ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one bias unit, 5 uA
+XMbs bleed_gate amp_pd bleed_ref vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbd bleed_gate bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong inversion for sink matching, small for settling
+XMbp outp bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the reference
+XMbn outn bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+Cw_tail tail vss 5f
+Cw_common common vss 8f
+Cw_bleed bleed_gate vss 3f
+.ends preamp
