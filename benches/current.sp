@@ -36,6 +36,11 @@ Xcore vdd_bias vdd_amp vdd_latch vdd_logic 0 inp inn clk pd latch_en seq_ready s
 Xseq vdd_logic 0 clk_seq pd rst_n seq_ready latch_en seq_hold seq_bias_pd seq_amp_pd sequencer
 Xqout vflop 0 clk_b out qout capture
 
+* the SR latch powers up with out low
+.ic v(xcore.xsr.q)=0 v(xcore.xsr.q_b)={vdd}
+
+* gear integration: trapezoidal rings on the supply currents, step to step
+.option method=gear
 .tran 0.5n 6500n
 
 * active: 20 periods once the cold start is over

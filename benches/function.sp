@@ -7,9 +7,9 @@ Comparator macro function: cold start, sleep, held-bias wake-up, reconnection an
 .include fixture.spice
 
 .param cm=0.4
-* N_REC of the sequencer, for the power-down on the reconnection edge
-.param n_rec=8
-.param t_nrec={21350e-9 + (n_rec - 1) * 50e-9 + 25.1e-9}
+* N_REC of the sequencer: the switch closes N_REC cycles after ready, and pd rises on that edge
+.param n_rec=4
+.param t_nrec={21375.1e-9 + n_rec * 50e-9}
 
 * supplies: macro, drivers and capture flops apart
 Vdd vdd 0 {vdd}
@@ -73,9 +73,9 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
-save clk vin pd window vdd out ready qout qready
+save clk vin pd window vdd out ready qout qready xdut.xcore.hold
 tran 0.5n 28600n
 set filetype=binary
-write function.raw clk vin pd window vdd out ready qout qready
+write function.raw clk vin pd window vdd out ready qout qready xdut.xcore.hold
 .endc
 .end

@@ -136,3 +136,29 @@ Second review
      - rst_n must be pulsed before the release after any sleep longer than the hold time, which the
        ports table of the datasheet states.
      - function bench pulses rst_n during a sleep and checks the cold start that follows
+
+Departures from the plan
+------------------------
+
+The circuits follow the plan except where a measurement moved them. Figures of the present design
+are from the sign-off run named in the README; those of earlier versions are from `signoff sim`
+runs of the same bench while designing.
+
+* The preamplifier's tail is seven bias units (35 uA), not eight. The eighth unit feeds bleed sinks
+  that take 10 uA from each output, because the cross-coupled pair alone gave a gain of 2.8 at ff,
+  85 C and 0.2 V of common mode (preamp bench). The block still draws 40 uA at tt.
+* N_REC is 4 and N_COLD is 12. The warm restart of the generator takes one cycle at every corner
+  (restart bench, 36 ns at ss_cold) and its cold start with the hold capacitor attached settles in
+  0.22 us at worst (startup bench), so both counts keep a wide margin while a cold start stays near
+  0.7 us.
+* The sequencer counts rising edges from the first falling edge after release, not from the release,
+  because a release while clk is high gives a rising edge of clk_seq that races the counter's reset.
+  The hold switch so closes N_REC cycles after ready in a warm wake, and held_ok is set one and a half
+  cycles after the switch closes (half a cycle after ready in a cold wake).
+* The reconnection flop is not gated by not pd at its input. It is reset by pd, which does the same.
+* The sequencer synthesises to 9 flops and 16 other cells, one over the plan's budget of 15.
+* The SR latch takes 0.79 ns at ss, -40 C, 1.7 V against its 0.7 ns share, and the StrongARM's input
+  pair runs at about 0.07 V of overdrive there against the planned 0.15 V. The decision time is
+  still 3.18 ns against 5 ns.
+* The bias block reaches the vbp_gen pull-up through three inverters rather than two, because a PMOS
+  pull-up needs an active-low gate.

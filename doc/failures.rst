@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the macro, with its cause and the fix. Figures come from
-`signoff sim` runs of the named bench at the named corner.
+`signoff sim` runs of the named bench at the named corner while designing, or from block benches
+in a scratch folder that were not kept.
 
 Bias generator
 --------------
@@ -55,8 +56,44 @@ SR latch metastable from the operating point
    ff, 85 C, and an initial condition on out alone does not set it (out moved 0.02 ns into the run).
    Every bench now sets the latch's two nodes with an initial condition.
 
+Sequencer and clock gate
+------------------------
+
+Binary counter over the cell budget
+   A saturating binary counter for N_COLD synthesised to about 24 gates. The counter is now a
+   shift register whose feedback locks it at all ones, seeded at elaboration so that it locks after
+   exactly N_COLD rising edges, and each compare looks only at the bits that tell its state apart.
+
+Counter thrown off its sequence by a release with clk high
+   When pd falls while clk is high, clk_seq rises just as the flops leave reset, so every counter bit
+   races its reset and the register can land off its sequence. A falling-edge flop (counting), reset
+   by pd, now holds the counter until half a cycle after release.
+
+Outputs low at the start of the co-simulation
+   d_cosim drives every output at 0 until the model first runs, which left bias_pd and amp_pd low at
+   the operating point and for 0.4 ns. The co-simulation wrapper carries hold_q, bias_pd and amp_pd
+   inverted, and inverting output bridges turn them back.
+
+Clock path slow at ss
+   With an and2_2 for clk_seq the path from clk to the latch clock took 0.72 ns at ss, 1.7 V, close to
+   its 0.8 ns share. An and2_4 gives 0.60 ns for 0.3 uA more clock current.
+
 Benches and tools
 -----------------
+
+d_cosim delay of 250 ps stopped the transient
+   With the model's output delay at 250 ps a scratch run of the sequencer and clock gate stopped with
+   'Timestep too small' at 125 ns; 100, 200, 300 and 500 ps ran cleanly. No cause was found, and the
+   delay is 300 ps, which stands for the flops' clock-to-output time.
+
+vlnggen names its library after a .v file
+   Given only .sv sources it writes a file called `.so`. The make rule builds in a folder of its own
+   and renames the library.
+
+Supply currents from the default integration
+   With trapezoidal integration the power-down current of the logic supply came out at -0.7 nA at tt
+   and ss, from charge errors at the clock edges. The current bench uses Gear integration, which gives
+   3.6 nA there.
 
 Two co-simulated sequencers in one run crash ngspice
    A deck with two macros, each holding a d_cosim instance of the same Verilator library, ended in

@@ -6,12 +6,6 @@ SEQ_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 SEQ_CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 SEQ_RTL := rtl/sequencer.sv
 
-# Parameters left empty keep the RTL defaults
-N_REC ?=
-N_COLD ?=
-SEQ_VERILATOR_PARAMS := $(if $(N_REC),-GN_REC=$(N_REC)) $(if $(N_COLD),-GN_COLD=$(N_COLD))
-SEQ_SLANG_PARAMS := $(if $(N_REC),-G N_REC=$(N_REC)) $(if $(N_COLD),-G N_COLD=$(N_COLD))
-
 .PHONY: sequencer sequencer-cosim sequencer-gates
 sequencer: sequencer-cosim sequencer-gates
 sequencer-cosim: build/cosim/sequencer.so
@@ -23,7 +17,7 @@ build/cosim/sequencer.so: $(SEQ_RTL) rtl/sequencer_cosim.sv mk/sequencer.mk
 	rm -rf build/cosim/vlnggen
 	mkdir -p build/cosim/vlnggen
 	cd build/cosim/vlnggen && ngspice vlnggen -- --top-module sequencer_cosim -Wall \
-		$(SEQ_VERILATOR_PARAMS) $(abspath $(SEQ_RTL) rtl/sequencer_cosim.sv) > vlnggen.log 2>&1 \
+		$(abspath $(SEQ_RTL) rtl/sequencer_cosim.sv) > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
 	test -f build/cosim/vlnggen/.so || { tail -20 build/cosim/vlnggen/vlnggen.log; exit 1; }
 	mv build/cosim/vlnggen/.so $@
@@ -33,7 +27,7 @@ build/gates/sequencer.json: $(SEQ_RTL) rtl/synth.ys mk/sequencer.mk
 	mkdir -p build/gates
 	ln -sf $(SEQ_LIBERTY) build/gates/cells.lib
 	TMPDIR=/tmp yosys -q -l build/gates/yosys.log \
-		-p "read_slang --top sequencer $(SEQ_SLANG_PARAMS) $(SEQ_RTL); script rtl/synth.ys"
+		-p "read_slang --top sequencer $(SEQ_RTL); script rtl/synth.ys"
 
 build/gates/sequencer.spice: build/gates/sequencer.json rtl/gates_to_spice.py
 	python3 rtl/gates_to_spice.py $< $(SEQ_CELLS_SPICE) $@

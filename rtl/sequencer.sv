@@ -1,13 +1,11 @@
 // Wake-up sequencer of the duty-cycled comparator.
-// On release from power-down it either runs at once from the held bias (warm wake, held_ok set)
-// or closes the hold switch and waits N_COLD cycles for the bias generator (cold wake).
-// A warm wake keeps the switch open for N_REC cycles while the generator restarts, and held_ok
-// is set again only once the switch has been closed for a cycle with ready high.
-// The cycle counter is a shift register with nonlinear feedback that locks at all ones, so it
-// needs no adder and fits the cell budget. Its seed is chosen so that it locks after N_COLD edges.
+// On release from power-down it runs at once from the held bias if held_ok is set (warm wake),
+// keeping the hold switch open for N_REC cycles, or else closes the switch and waits N_COLD cycles.
+// The cycle counter is a shift register with nonlinear feedback that locks at all ones, which
+// needs no adder; its seed is chosen so that it locks after N_COLD rising edges.
 module sequencer #(
-    parameter int N_REC  = 8,
-    parameter int N_COLD = 30
+    parameter int N_REC  = 4,
+    parameter int N_COLD = 12
 ) (
     input  logic clk_seq,
     input  logic pd,

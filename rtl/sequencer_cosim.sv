@@ -1,8 +1,5 @@
 // Sequencer with one input and one output vector, for d_cosim
-module sequencer_cosim #(
-    parameter int N_REC  = 8,
-    parameter int N_COLD = 30
-) (
+module sequencer_cosim (
     input  logic [2:0] in_vec,   // clk_seq, pd, rst_n
     output logic [4:0] out_vec   // ready, latch_en, hold_q, bias_pd, amp_pd
 );
@@ -13,10 +10,7 @@ module sequencer_cosim #(
 
     assign out_vec[2:0] = ~{hold_q, bias_pd, amp_pd};
 
-    sequencer #(
-        .N_REC (N_REC),
-        .N_COLD(N_COLD)
-    ) core (
+    sequencer core (
         .clk_seq (in_vec[2]),
         .pd      (in_vec[1]),
         .rst_n   (in_vec[0]),
