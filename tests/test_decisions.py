@@ -173,7 +173,7 @@ class BadInputs(unittest.TestCase):
 
     def test_garbled_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            (pathlib.Path(folder) / "function.raw").write_bytes((ROOT / "tests" / "cases" / "garbled.raw").read_bytes())
+            (pathlib.Path(folder) / "function.raw").write_bytes((ROOT / "tests" / "cases" / "garbled_waveform.txt").read_bytes())
             result = self.run_script(folder)
         self.assertNotEqual(result.returncode, 0)
 
