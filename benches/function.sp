@@ -73,9 +73,9 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
-save clk vin pd window vdd out ready qout qready xdut.xcore.hold
+save clk vin pd window vdd out ready qout qready
 tran 0.5n 28600n
 set filetype=binary
-write function.raw clk vin pd window vdd out ready qout qready xdut.xcore.hold
+write function.raw clk vin pd window vdd out ready qout qready
 .endc
 .end

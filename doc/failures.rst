@@ -86,6 +86,22 @@ d_cosim delay of 250 ps stopped the transient
    'Timestep too small' at 125 ns; 100, 200, 300 and 500 ps ran cleanly. No cause was found, and the
    delay is 300 ps, which stands for the flops' clock-to-output time.
 
+Power-down on the reconnection edge placed a cycle early
+   The function bench first placed pd N_REC rising edges after the release, but the sequencer counts
+   from the first falling edge after release, so the switch closes N_REC cycles after ready. pd then
+   came a cycle before the reconnection and the race was not tested. The edge is now taken from ready,
+   and the sign-off run at tt made before fd3947e shows pd rising 0.5 ns before the switch would
+   have closed.
+
+Parameter check left in the netlist
+   An `initial assert` on N_REC and N_COLD left a `$check` cell in the Yosys netlist, which the SPICE
+   writer cannot type out. The check is an elaboration-time `$error` in a named generate block.
+
+Gate-level runs capped at 20 ps steps
+   `tran 20p` also caps ngspice's internal step at 20 ps, and a 12.5 us run of the sequencer's kit-cell
+   netlist took about 15 minutes. The benches give a 0.5 to 1 ns print step and leave the step to the
+   truncation error control.
+
 vlnggen names its library after a .v file
    Given only .sv sources it writes a file called `.so`. The make rule builds in a folder of its own
    and renames the library.

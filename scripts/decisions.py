@@ -128,10 +128,10 @@ def wake_times(wave, vdd):
     out = vector(wave, "out")
     rises = crossings(time, vector(wave, "clk"), vdd / 2, True)
     rows = decisions(wave, vdd)
+    readies = crossings(time, ready, vdd / 2, True)
     results = []
     for release in releases:
-        ups = crossings(time, ready, vdd / 2, True)
-        ups = ups[ups > release]
+        ups = readies[readies > release]
         if not len(ups):
             results.append(None)
             continue
