@@ -1,6 +1,9 @@
 Comparator macro supply current, active at 20 MHz and in power-down with the clock running
 * The core and the sequencer's netlist of kit cells are wired as in the macro, but each block
-* group draws from its own supply so that its current can be read. Averages cover whole periods.
+* group draws from its own supply so that its current can be read. Each supply's charge over
+* whole periods is integrated on a capacitor, which ngspice integrates with the same Gear formula as
+* the devices' charges, so the clock edges leave no error in it. A plain average of the sampled
+* currents was off by up to 2 nA in power-down. A known load on the clock shows the resolution.
 .include ../spice/core.spice
 .include $ROOT/build/gates/sequencer.spice
 .include fixture.spice
@@ -39,30 +42,66 @@ Xqout vflop 0 clk_b out qout capture
 * the SR latch powers up with out low
 .ic v(xcore.xsr.q)=0 v(xcore.xsr.q_b)={vdd}
 
+* known load: 2 nA through a resistor, and 20 fF to the clock, which must add nothing
+Vknown known 0 {vdd}
+Rknown known 0 {vdd/2n}
+Cknown known clk 20f
+
+* charge integrators, held at zero until their window opens
+* active: 20 periods once the cold start is over; power-down: 20 periods after 2 us of settling
+Vreset_a reset_a 0 pwl(0 1 2499n 1 2500n 0 3501n 0 3502n 1)
+Vreset_p reset_p 0 pwl(0 1 5499n 1 5500n 0)
+.model integrator_reset sw vt=0.5 vh=0.1 ron=1 roff=1e15
+.subckt integrator reset out cap=1p
+C1 out 0 {cap}
+S1 out 0 reset 0 integrator_reset
+.ends integrator
+Fbias_a 0 q_bias_a vbias 1
+Famp_a 0 q_amp_a vamp 1
+Flatch_a 0 q_latch_a vlatch 1
+Flogic_a 0 q_logic_a vlogic 1
+Fbias_p 0 q_bias_p vbias 1
+Famp_p 0 q_amp_p vamp 1
+Flatch_p 0 q_latch_p vlatch 1
+Flogic_p 0 q_logic_p vlogic 1
+Fknown_p 0 q_known_p vknown 1
+Xbias_a reset_a q_bias_a integrator cap=10p
+Xamp_a reset_a q_amp_a integrator cap=10p
+Xlatch_a reset_a q_latch_a integrator cap=10p
+Xlogic_a reset_a q_logic_a integrator cap=10p
+Xbias_p reset_p q_bias_p integrator cap=0.1p
+Xamp_p reset_p q_amp_p integrator cap=0.1p
+Xlatch_p reset_p q_latch_p integrator cap=0.1p
+Xlogic_p reset_p q_logic_p integrator cap=0.1p
+Xknown_p reset_p q_known_p integrator cap=0.1p
+
 * gear integration: trapezoidal rings on the supply currents, step to step
 .option method=gear
 .tran 0.5n 6500n
 
-* active: 20 periods once the cold start is over
-.meas tran bias_a avg i(vbias) from=2500n to=3500n
-.meas tran amp_a avg i(vamp) from=2500n to=3500n
-.meas tran latch_a avg i(vlatch) from=2500n to=3500n
-.meas tran logic_a avg i(vlogic) from=2500n to=3500n
+* active: charge over 1 us, the integrators' voltage times 10 pF
 .meas tran active_ready find v(ready) at=3500n
-.meas tran active_bias_ua param='-bias_a*1e6'
-.meas tran active_amp_ua param='-amp_a*1e6'
-.meas tran active_latch_ua param='-latch_a*1e6'
-.meas tran active_logic_ua param='-logic_a*1e6'
-.meas tran active_ua param='-(bias_a + amp_a + latch_a + logic_a)*1e6'
+.meas tran bias_a find v(q_bias_a) at=3500n
+.meas tran amp_a find v(q_amp_a) at=3500n
+.meas tran latch_a find v(q_latch_a) at=3500n
+.meas tran logic_a find v(q_logic_a) at=3500n
+.meas tran active_bias_ua param='-bias_a*10p/1u*1e6'
+.meas tran active_amp_ua param='-amp_a*10p/1u*1e6'
+.meas tran active_latch_ua param='-latch_a*10p/1u*1e6'
+.meas tran active_logic_ua param='-logic_a*10p/1u*1e6'
+.meas tran active_ua param='active_bias_ua + active_amp_ua + active_latch_ua + active_logic_ua'
 
-* power-down: 20 periods after 2 us of settling
-.meas tran bias_p avg i(vbias) from=5500n to=6500n
-.meas tran amp_p avg i(vamp) from=5500n to=6500n
-.meas tran latch_p avg i(vlatch) from=5500n to=6500n
-.meas tran logic_p avg i(vlogic) from=5500n to=6500n
-.meas tran powerdown_bias_na param='-bias_p*1e9'
-.meas tran powerdown_amp_na param='-amp_p*1e9'
-.meas tran powerdown_latch_na param='-latch_p*1e9'
-.meas tran powerdown_logic_na param='-logic_p*1e9'
-.meas tran powerdown_na param='-(bias_p + amp_p + latch_p + logic_p)*1e9'
+* power-down: charge over 1 us, the integrators' voltage times 0.1 pF
+.meas tran bias_p find v(q_bias_p) at=6500n
+.meas tran amp_p find v(q_amp_p) at=6500n
+.meas tran latch_p find v(q_latch_p) at=6500n
+.meas tran logic_p find v(q_logic_p) at=6500n
+.meas tran known_p find v(q_known_p) at=6500n
+.meas tran powerdown_bias_na param='-bias_p*0.1p/1u*1e9'
+.meas tran powerdown_amp_na param='-amp_p*0.1p/1u*1e9'
+.meas tran powerdown_latch_na param='-latch_p*0.1p/1u*1e9'
+.meas tran powerdown_logic_na param='-logic_p*0.1p/1u*1e9'
+.meas tran powerdown_na param='powerdown_bias_na + powerdown_amp_na + powerdown_latch_na + powerdown_logic_na'
+.meas tran powerdown_known_na param='-known_p*0.1p/1u*1e9'
+.meas tran powerdown_resolution_na param='abs(powerdown_known_na - 2)'
 .end

@@ -36,11 +36,9 @@ Xcore vdd_bias vdd_amp vdd_latch vdd_logic 0 inp inn clk pd latch_en
 Xcapture vflop 0 clk_b out qout capture
 
 .control
-* mismatch check: threshold difference of the preamp pair at the operating point
+* generator current at the operating point
 op
-let pair_dvth_mv = (@m.xcore.xpre.xminp.msky130_fd_pr__pfet_01v8_lvt[vth] - @m.xcore.xpre.xminn.msky130_fd_pr__pfet_01v8_lvt[vth])*1e3
 let bias_ua = -i(vbias)*1e6
-echo "pair_dvth_mv = $&pair_dvth_mv"
 echo "bias_ua = $&bias_ua"
 
 * bisection from +-20 mV in ten steps

@@ -33,7 +33,6 @@ Cw_amp_p amp_p vss 4f
 Cw_amp_n amp_n vss 4f
 
 .save v(vdd_amp) v(vin) v(amp_p) v(amp_n) v(amp_pd) i(vamp) v(xpre.common) v(xpre.tail)
-.save @m.xpre.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xpre.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
 
 .control
 tran 2n 12.6u 0 5n
@@ -63,16 +62,15 @@ meas tran trip_down find v(vin) at=t_down
 let hysteresis_mv = (trip_up - trip_down)*1e3
 echo "hysteresis_mv = $&hysteresis_mv"
 
-* headroom at the crossing of the rising sweep
+* headroom at the crossing of the rising sweep, as voltages across the pair and the tail
+* Device probes are left out, because the extracted preamp renumbers its devices.
 meas tran vsd_pair find v(xpre.common) at=t_up
 meas tran vd_pair find v(amp_p) at=t_up
-meas tran vdsat_pair find @m.xpre.xminn.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=t_up
 meas tran vtail find v(xpre.tail) at=t_up
-meas tran vdsat_tail find @m.xpre.xmt1.msky130_fd_pr__pfet_01v8[vdsat] at=t_up
-let pair_margin_mv = (vsd_pair - vd_pair - abs(vdsat_pair))*1e3
-let tail_margin_mv = (v(vdd_amp)[0] - vtail - abs(vdsat_tail))*1e3
-echo "pair_margin_mv = $&pair_margin_mv"
-echo "tail_margin_mv = $&tail_margin_mv"
+let pair_vsd = vsd_pair - vd_pair
+let tail_vsd = v(vdd_amp)[0] - vtail
+echo "pair_vsd = $&pair_vsd"
+echo "tail_vsd = $&tail_vsd"
 echo "output_cm = $&vd_pair"
 
 * supply current of the preamp, settled
