@@ -5,13 +5,14 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff check clean
+.PHONY: all build test signoff check clean offset-schematic layout-pictures
 
 all: build
 
 include mk/sequencer.mk
+include mk/layout.mk
 
-build: sequencer
+build: sequencer layout
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -19,7 +20,7 @@ test:
 # every configuration, whole; the results table of the README is filled from the last run
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	$(PYTHON) scripts/results_table.py README.md build/signoff/comparator/report.json; exit $$status
+	$(PYTHON) scripts/results_table.py README.md $(CONFIGS); exit $$status
 
 # the test command of the README, which CI runs
 check:
@@ -28,6 +29,17 @@ check:
 	if [ $$status = 0 ]; then for config in $(CONFIGS); do signoff run $$config || status=1; done; fi; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; exit $$status
+
+# offset sigma of the schematic core, 30 fixed-seed samples at tt, recorded beside the extracted figure
+offset-schematic: build
+	set -o pipefail; signoff sim signoff/comparator.toml offset --schematic | tee build/offset_schematic.log
+	$(PYTHON) scripts/record_offset.py build/signoff/comparator.sim.offset/spec/values.csv doc/records/offset_schematic.md
+
+# pictures of the drawn cells for the datasheet, with the klayout module of $$PYTHON_EXE
+layout-pictures: layout
+	mkdir -p doc/layout
+	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:?PYTHON_EXE names a Python with the klayout module} \
+		scripts/layout_png.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -11,19 +11,29 @@ XMt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 XMt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down switch below the tail
-XMpd common amp_pd tail vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; wide for a small drop at ss
+XMpd common amp_pd tail vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=4 ad=3.3 as=4.75 pd=21.32 ps=31.9 ; wide for a small drop at ss
 
-* input pair
-XMinp outn inp common vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 40 um2 for 2.5 mV sigma
-XMinn outp inn common vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 40 um2 for 2.5 mV sigma
+* input pair, four 10/1 fingers a side (40 um2 for 2.5 mV sigma)
+XMinp1 outn inp common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinp2 outn inp common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinp3 outn inp common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinp4 outn inp common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinn1 outp inn common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinn2 outp inn common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinn3 outp inn common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMinn4 outp inn common vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* diode loads
-XMdp outp outp vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 ; low Vgs keeps the pair saturated at 0.2 V
-XMdn outn outn vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+* diode loads, two 3.5/1 fingers a side (low Vgs keeps the pair saturated at 0.2 V)
+XMdp1 outp outp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMdp2 outp outp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMdn1 outn outn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMdn2 outn outn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
-* cross-coupled pair
-XMxp outp outn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; 0.71 of the diode gm at equal Vgs
-XMxn outn outp vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* cross-coupled pair, two 2.5/1 fingers a side (0.71 of the diode gm at equal Vgs)
+XMxp1 outp outn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMxp2 outp outn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMxn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMxn2 outn outp vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * bleed sinks, 10 uA from each output
 * Over half of each side's current bypasses the loads, which lowers their Vgs and their gm.
@@ -33,9 +43,4 @@ XMbs bleed_gate amp_pd bleed_ref vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1
 XMbd bleed_gate bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong inversion for sink matching, small for settling
 XMbp outp bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the reference
 XMbn outn bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cw_tail tail vss 5f
-Cw_common common vss 8f
-Cw_bleed bleed_gate vss 3f
 .ends preamp

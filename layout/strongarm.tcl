@@ -1,0 +1,265 @@
+# StrongARM latch, drawn from the kit's device generators
+
+# Coordinates are in um. Each generated cell is measured for the centre of its gate, and the
+# cell is placed by that point.
+proc device {type w l pads} {
+    set p [sky130::${type}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf 1
+    dict set p guard 0
+    if {$pads eq "top"} {dict set p botc 0} else {dict set p topc 0}
+    set cell [magic::gencell_makecell sky130::$type {*}$p]
+    load $cell
+    select top cell
+    select area nmos,nmoslvt,pmos
+    # select bbox answers in internal units of 5 nm
+    lassign [select bbox] x1 y1 x2 y2
+    set ::centre($cell) [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+    load strongarm
+    return $cell
+}
+
+proc place {name cell x y} {
+    lassign $::centre($cell) dx dy
+    getcell $cell child 0 0 parent [expr {$x - $dx}]um [expr {$y - $dy}]um
+    identify $name
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# via1 with its extra metal enclosure along m1dir and m2dir (h or v)
+proc via1 {x y {m1dir v} {m2dir v}} {
+    set a [expr {$x - 0.13}]; set b [expr {$y - 0.13}]
+    set c [expr {$x + 0.13}]; set d [expr {$y + 0.13}]
+    rect via1 $a $b $c $d
+    if {$m1dir eq "v"} {
+        rect m1 $a [expr {$b - 0.03}] $c [expr {$d + 0.03}]
+    } else {
+        rect m1 [expr {$a - 0.03}] $b [expr {$c + 0.03}] $d
+    }
+    if {$m2dir eq "v"} {
+        rect m2 $a [expr {$b - 0.03}] $c [expr {$d + 0.03}]
+    } else {
+        rect m2 [expr {$a - 0.03}] $b [expr {$c + 0.03}] $d
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+# metal1 strap on a ring's centreline from (x1, y1) to (x2, y2); its contacts stop short
+# of the ends to keep clear of the contacts on the next side
+proc strap {x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+    } else {
+        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+    }
+    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+}
+
+# tap ring on centrelines x1..x2, y1..y2, strapped with metal1 on the sides listed (b l r t)
+proc ring {x1 y1 x2 y2 tap contact well metal} {
+    set p [dict merge $sky130::ruleset [dict create \
+        plus_diff_type $tap plus_contact_type $contact sub_type $well full_metal 1 \
+        viagl 0 viagr 0 viagt 0 viagb 0]]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $p
+    foreach side $metal {
+        switch $side {
+            b {strap $x1 $y1 $x2 $y1}
+            t {strap $x1 $y2 $x2 $y2}
+            l {strap $x1 $y1 $x1 $y2}
+            r {strap $x2 $y1 $x2 $y2}
+        }
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 {index 0}} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
+
+# mirror-symmetric about x = 0: NMOS in a p-tap ring below, PMOS in an n-well ring above
+proc draw {} {
+    # rows and straps, bottom to top
+    set y_tail 2.0
+    set y_pair 6.4
+    set y_xp 8.45
+    set y_xn 8.95
+    set y_nmos 10.3
+    set y_outp 12.2
+    set y_outn 12.7
+    set y_pmos 14.4
+    set y_pre 14.9
+    set ring_x 4.05
+    set ring_n 12.0
+    set ring_p 12.7
+    set ring_top 16.15
+
+    set tail [device sky130_fd_pr__nfet_01v8 2 0.15 bottom]
+    set pair [device sky130_fd_pr__nfet_01v8_lvt 3 0.5 bottom]
+    set nmos [device sky130_fd_pr__nfet_01v8 2 0.15 top]
+    set pmos [device sky130_fd_pr__pfet_01v8 2 0.15 bottom]
+    set pre [device sky130_fd_pr__pfet_01v8 1 0.15 top]
+
+    # The two tail halves share their drain diffusion at x = 0.
+    place XMtail1 $tail -0.22 $y_tail
+    place XMtail2 $tail 0.22 $y_tail
+
+    # Input pair A B B A with dummies at the ends. The inner fingers share a tail diffusion at
+    # x = 0 and every drain faces a drain of the other side, so xp and xn see the same neighbours.
+    place XMdl $pair -3.095 $y_pair
+    place XMip1 $pair -1.745 $y_pair
+    place XMin1 $pair -0.395 $y_pair
+    place XMin2 $pair 0.395 $y_pair
+    place XMip2 $pair 1.745 $y_pair
+    place XMdr $pair 3.095 $y_pair
+
+    place XMnp $nmos -0.62 $y_nmos
+    place XMnn $nmos 0.62 $y_nmos
+    place XMpp $pmos -0.62 $y_pmos
+    place XMpn $pmos 0.62 $y_pmos
+    place XMrp $pre -1.62 $y_pre
+    place XMrn $pre 1.62 $y_pre
+    place XMrxp $pre -2.62 $y_pre
+    place XMrxn $pre 2.62 $y_pre
+
+    # guard rings; their inner edges stay on local interconnect so that metal1 can cross
+    ring -$ring_x 0 $ring_x $ring_n psd psc psub {b l r}
+    ring -$ring_x $ring_p $ring_x $ring_top nsd nsc nwell {t l r}
+
+    # tail gates joined under the shared drain, clk down to the bottom edge on metal3
+    rect poly -0.06 0.56 0.06 0.89
+    rect li -0.06 0.64 0.06 0.81
+    rect m1 -0.365 0.61 0.365 0.84
+    rect m1 -0.13 0.26 0.13 0.7
+    via1 0 0.42
+    via2 0 0.42
+    rect m3 -0.15 -0.4 0.15 15.885
+
+    # tail sources out to the ring, tail drain up to the three tail diffusions of the pair
+    foreach s {-1 1} {
+        rect m1 [expr {$s * 0.325}] 3.0 [expr {$s * 0.555}] 3.415
+        rect m1 [expr {$s * 0.325}] 3.185 [expr {$s * $ring_x}] 3.415
+    }
+    rect m1 -0.115 3.0 0.115 3.75
+    via1 0 3.75 v h
+    rect m2 -2.27 3.62 2.27 3.88
+    foreach x {-2.14 0 2.14} {
+        via1 $x 5.1
+        rect m2 [expr {$x - 0.13}] 3.62 [expr {$x + 0.13}] 5.26
+    }
+
+    # pair gates: inn joins the inner fingers at pad height, inp the outer ones below it
+    rect m1 -0.81 4.51 0.81 4.74
+    rect m1 -1.975 4.10 1.975 4.33
+    foreach s {-1 1} {
+        rect m1 [expr {$s * 1.515}] 4.10 [expr {$s * 1.975}] 4.74
+    }
+    via1 -0.65 4.215 h v
+    via2 -0.65 4.215
+    via1 0.65 4.625 h v
+    via2 0.65 4.625
+    rect m3 -0.8 -0.4 -0.5 4.79
+    rect m3 0.5 -0.4 0.8 4.79
+
+    # dummies tied to vss
+    foreach s {-1 1} {
+        rect m1 [expr {$s * $ring_x}] 4.51 [expr {$s * 2.865}] 4.74
+        rect m1 [expr {$s * 3.605}] 7.9 [expr {$s * 3.375}] 8.18
+        rect m1 [expr {$s * 2.815}] 7.9 [expr {$s * 2.585}] 8.18
+        rect m1 [expr {$s * $ring_x}] 7.95 [expr {$s * 2.585}] 8.18
+    }
+
+    # Inner nodes: every pair drain runs up to the upper strap, and the two straps and the
+    # links up to the latch are mirror images, so that xp and xn see the same wiring.
+    foreach x {-1.35 -0.79 0.79 1.35} {
+        rect m1 [expr {$x - 0.115}] 7.9 [expr {$x + 0.115}] [expr {$y_xn + 0.16}]
+    }
+    foreach x {-0.79 0.79 -0.39} { via1 $x $y_xp v h }
+    foreach x {-1.35 1.35 0.39} { via1 $x $y_xn v h }
+    rect m2 -2.53 [expr {$y_xp - 0.13}] 1.51 [expr {$y_xp + 0.13}]
+    rect m2 -1.51 [expr {$y_xn - 0.13}] 2.53 [expr {$y_xn + 0.13}]
+    foreach s {-1 1} {
+        rect m1 [expr {$s * 0.285}] [expr {$y_xp - 0.16}] [expr {$s * 0.515}] [expr {$y_nmos - 1.0}]
+        rect m2 [expr {$s * 2.53}] [expr {$y_xp - 0.13}] [expr {$s * 2.27}] [expr {$y_pmos + 0.46}]
+        via1 [expr {$s * 2.4}] [expr {$y_pmos + 0.3}]
+    }
+
+    # Outputs: each drain link jogs out to clear the crossing strap's via on the gate link.
+    foreach s {-1 1} {
+        via1 [expr {$s * 0.84}] $y_nmos v h
+        rect m2 [expr {$s * 1.23}] [expr {$y_nmos - 0.13}] [expr {$s * 0.84}] [expr {$y_nmos + 0.13}]
+        rect m2 [expr {$s * 1.23}] [expr {$y_nmos - 0.13}] [expr {$s * 0.97}] [expr {$y_pmos + 0.46}]
+        rect m1 [expr {$s * 0.765}] [expr {$y_nmos + 1.16}] [expr {$s * 0.475}] [expr {$y_pmos - 1.205}]
+        via1 [expr {$s * 0.84}] [expr {$y_pmos + 0.3}]
+        via1 [expr {$s * 1.4}] [expr {$y_pmos + 0.3}]
+        rect m2 [expr {$s * 1.56}] [expr {$y_pmos + 0.14}] [expr {$s * 0.68}] [expr {$y_pmos + 0.46}]
+    }
+
+    # cross-coupling straps
+    via1 0.62 $y_outp v h
+    rect m2 -1.23 [expr {$y_outp - 0.13}] 0.78 [expr {$y_outp + 0.13}]
+    via1 -0.62 $y_outn v h
+    rect m2 -0.78 [expr {$y_outn - 0.13}] 1.23 [expr {$y_outn + 0.13}]
+
+    # PMOS sources: latch pair up to the top edge, precharge down to the bottom edge
+    strap -$ring_x $ring_p -1.84 $ring_p
+    strap 1.84 $ring_p $ring_x $ring_p
+    foreach s {-1 1} {
+        via1 [expr {$s * 0.4}] [expr {$y_pmos + 0.75}]
+        rect m2 [expr {$s * 0.5}] [expr {$y_pmos + 0.75}] [expr {$s * 0.3}] $ring_top
+        via1 [expr {$s * 0.4}] $ring_top
+        foreach x {1.84 2.84} {
+            rect m1 [expr {$s * ($x - 0.115)}] $ring_p [expr {$s * ($x + 0.115)}] [expr {$y_pre - 0.5}]
+        }
+    }
+
+    # precharge gates on one clk strap
+    set y_clk [expr {$y_pre + 0.82}]
+    rect m1 -2.765 [expr {$y_clk - 0.115}] 2.765 [expr {$y_clk + 0.115}]
+    via1 0 $y_clk h v
+    via2 0 $y_clk
+
+    # labels
+    pin vdd metal1 -1 [expr {$ring_top - 0.115}] 1 [expr {$ring_top + 0.115}] 1
+    pin vss metal1 -1 -0.115 1 0.115 2
+    pin clk metal3 -0.15 -0.4 0.15 -0.1 3
+    pin inp metal3 -0.8 -0.4 -0.5 -0.1 4
+    pin inn metal3 0.5 -0.4 0.8 -0.1 5
+    pin outp metal2 -1.23 10.8 -0.97 11.8 6
+    pin outn metal2 0.97 10.8 1.23 11.8 7
+    pin xp metal2 -0.3 [expr {$y_xp - 0.13}] 0.3 [expr {$y_xp + 0.13}]
+    pin xn metal2 -0.3 [expr {$y_xn - 0.13}] 0.3 [expr {$y_xn + 0.13}]
+}
+
+load strongarm
+units internal
+box values 0 0 0 0
+if {[catch {draw} message]} {
+    puts stderr "strongarm: $message"
+    quit -noprompt
+}
+
+# Generated cells are named alike in every cell's session, so they take this cell's prefix.
+set cells strongarm
+foreach cell [cellname list allcells] {
+    if {[string match sky130_fd_pr__* $cell]} {
+        cellname rename $cell strongarm_$cell
+        lappend cells strongarm_$cell
+    }
+}
+writeall force {*}$cells
+gds write strongarm
+quit -noprompt
