@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Fills the results and bench tables of the README from the last sign-off run, and names that run."""
+"""Fills the results and bench tables of the README from the last sign-off runs, and names each run."""
 
+import csv
 import datetime
 import json
 import pathlib
@@ -8,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 
-CONFIG = pathlib.Path("signoff/comparator.toml")
+RECORDS = pathlib.Path("doc/records")
 
 
 def replace(text, name, body):
@@ -19,17 +20,48 @@ def replace(text, name, body):
     return f"{head}{start}\n{body}\n{end}{rest.split(end, 1)[1]}"
 
 
-def rows_by_bench():
-    found = {}
-    for path in (CONFIG, pathlib.Path(tomllib.loads(CONFIG.read_text())["include"])):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            found.setdefault(row["figure"].split(".")[0], []).append(row["name"])
-    return found
+def load_config(path):
+    """The configuration with its includes, rows and benches in the order signoff reads them."""
+    config = tomllib.loads(pathlib.Path(path).read_text())
+    rows, benches = [], []
+    if "include" in config:
+        included = load_config(config["include"])
+        rows, benches = included["spec"], included["bench"]
+    return {"spec": rows + config.get("spec", []), "bench": benches + config.get("bench", [])}
 
 
-def bench_table(folder):
-    config = tomllib.loads(CONFIG.read_text())
-    rows = rows_by_bench()
+def row_sources(values):
+    """Which netlists made each row's figures: schematic, extracted or both."""
+    sources = {}
+    with values.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            sources.setdefault(record["row"], set()).add(record["netlist"])
+    return {row: " and ".join(sorted(kinds)) for row, kinds in sources.items()}
+
+
+def results_table(config, folder):
+    """signoff's own table of the run, with each line's row name and its netlist added.
+
+    The table lists the rows in the configuration's order, each under its 'about' or its name;
+    a line that does not match its row stops the script rather than label a figure wrongly."""
+    lines = (folder / "spec" / "table.md").read_text().strip().splitlines()
+    header, body = lines[:2], lines[2:]
+    if len(body) != len(config["spec"]):
+        raise SystemExit(f"results_table.py: {folder}/spec/table.md has {len(body)} rows, the configuration {len(config['spec'])}")
+    sources = row_sources(folder / "spec" / "values.csv")
+    out = ["| Name " + header[0] + " Netlist |", "|---" + header[1] + "---|"]
+    for row, line in zip(config["spec"], body):
+        label = row.get("about", row["name"])
+        if not line.startswith(f"| {label} |"):
+            raise SystemExit(f"results_table.py: row {row['name']} does not match the line {line[:60]}")
+        out.append(f"| {row['name']} {line} {sources.get(row['name'], 'not run')} |")
+    return "\n".join(out)
+
+
+def bench_table(config, folder):
+    rows = {}
+    for row in config["spec"]:
+        rows.setdefault(row["figure"].split(".")[0], []).append(row["name"])
     lines = ["| Bench | What it runs | Rows | Runs | Time of all runs | Longest run |", "|---|---|---|---|---|---|"]
     for bench in config["bench"]:
         deck = pathlib.Path(bench["deck"])
@@ -44,23 +76,48 @@ def bench_table(folder):
     return "\n".join(lines)
 
 
-def main(readme, report):
-    readme, report = pathlib.Path(readme), pathlib.Path(report)
-    table = report.parent / "spec" / "table.md"
-    if not report.is_file() or not table.is_file():
-        print(f"results_table.py: {report} or {table} is missing; the README is left as it was", file=sys.stderr)
-        return 1
+def layout_table(report):
+    """Area and extracted wiring capacitance of each drawn cell, from the run's LVS and extraction."""
+    figures = json.loads(report.read_text())["figures"]
+    cells = sorted(name.split(".")[0] for name in figures if name.endswith(".area_um2"))
+    lines = ["| Cell | Area | Wiring capacitance |", "|---|---|---|"]
+    for cell in cells:
+        wiring = figures.get(f"{cell}.wiring_fF")
+        lines.append(f"| {cell} | {figures[f'{cell}.area_um2']:.1f} um2 | {f'{wiring:.1f} fF' if wiring is not None else 'not extracted'} |")
+    return "\n".join(lines) if cells else None
+
+
+def run_line(config_path, report):
     verdict = json.loads(report.read_text())["verdict"]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "uncommitted"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    run = (f"Run: `signoff run signoff/comparator.toml` of {stamp} on commit {commit}"
-           f"{' with local changes' if dirty else ''}, verdict SIGNOFF {verdict}.")
-    text = replace(readme.read_text(), "results", f"{run}\n\n{table.read_text().strip()}")
-    text = replace(text, "benches", f"{run} Times are wall times of runs that shared the machine's cores.\n\n{bench_table(report.parent)}")
+    return (f"Run: `signoff run {config_path}` of {stamp} on commit {commit}"
+            f"{' with local changes' if dirty else ''}, verdict SIGNOFF {verdict}.")
+
+
+def main(readme, *configs):
+    readme = pathlib.Path(readme)
+    text = readme.read_text()
+    for config_path in configs:
+        name = pathlib.Path(config_path).stem
+        folder = pathlib.Path("build/signoff") / name
+        report = folder / "report.json"
+        if not report.is_file() or not (folder / "spec" / "table.md").is_file():
+            print(f"results_table.py: {folder} has no report.json or spec/table.md; the README is left as it was", file=sys.stderr)
+            return 1
+        config = load_config(config_path)
+        run = run_line(config_path, report)
+        text = replace(text, f"results {name}", f"{run}\n\n{results_table(config, folder)}")
+        layout = layout_table(report)
+        if layout:
+            text = replace(text, f"layout {name}", f"{run}\n\n{layout}")
+        text = replace(text, f"benches {name}", f"{run} Times are wall times of runs that shared the machine's cores.\n\n{bench_table(config, folder)}")
+    for record in sorted(RECORDS.glob("*.md")):
+        text = replace(text, f"record {record.stem}", record.read_text().strip())
     readme.write_text(text)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:]) if len(sys.argv) == 3 else 2)
+    sys.exit(main(*sys.argv[1:]) if len(sys.argv) >= 3 else 2)
