@@ -32,7 +32,7 @@ Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n strongarm
 Cw_amp_p amp_p vss 4f
 Cw_amp_n amp_n vss 4f
 
-.save v(vdd_amp) v(vin) v(amp_p) v(amp_n) v(amp_pd) i(vamp) v(xpre.common) v(xpre.tail)
+.save v(vdd_amp) v(vin) v(amp_p) v(amp_n) v(amp_pd) i(vamp) v(xpre.common) v(xpre.tail) v(xpre.load_p)
 
 .control
 tran 2n 12.6u 0 5n
@@ -65,13 +65,15 @@ echo "hysteresis_mv = $&hysteresis_mv"
 * headroom at the crossing of the rising sweep, as voltages across the pair and the tail
 * Device probes are left out, because the extracted preamp renumbers its devices.
 meas tran vsd_pair find v(xpre.common) at=t_up
-meas tran vd_pair find v(amp_p) at=t_up
+meas tran vd_pair find v(xpre.load_p) at=t_up
 meas tran vtail find v(xpre.tail) at=t_up
+meas tran v_out find v(amp_p) at=t_up
 let pair_vsd = vsd_pair - vd_pair
 let tail_vsd = v(vdd_amp)[0] - vtail
 echo "pair_vsd = $&pair_vsd"
 echo "tail_vsd = $&tail_vsd"
-echo "output_cm = $&vd_pair"
+echo "load_cm = $&vd_pair"
+echo "output_cm = $&v_out"
 
 * supply current of the preamp, settled
 meas tran i_amp avg i(vamp) from=3.2u to=3.45u

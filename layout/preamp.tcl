@@ -86,20 +86,27 @@ set yb -49.5
 set top [expr {$yt + 3.3}]
 set bottom [expr {$yb - 2.3}]
 
-# Source and drain strips of a nf=1 device sit at +-0.645 um (l = 1) or +-1.145 um (l = 2)
-# from its centre. Every transistor has its drain on the left.
+# Source and drain strips of a nf=1 device sit at +-0.645 um (l = 1), +-1.145 um (l = 2)
+# or +-0.22 um (l = 0.15) from its centre. Every transistor has its drain on the left, except
+# on the right-hand side of the output stage, which mirrors the left.
 
-# Tail units and the bleed reference, one row between dummies
-set tail_units {MTD1 -9 MT1 -7 MT2 -5 MT3 -3 MT4 -1 MBR 1 MT5 3 MT6 5 MT7 7 MTD2 9}
+# Tail units, the bleed reference and the followers' half units, one row between dummies
+set tail_units {MTD1 -11 MSP -9 MT1 -7 MT2 -5 MT3 -3 MT4 -1 MBR 1 MT5 3 MT6 5 MTD3 7 MSN 9 MTD2 11}
 foreach {name x} $tail_units {
-    device $name sky130_fd_pr__pfet_01v8 $x $yt {w 4 l 1}
+    set w [expr {[string match MS? $name] ? 2 : 4}]
+    device $name sky130_fd_pr__pfet_01v8 $x $yt [list w $w l 1]
 }
-hwire m2 [expr {$yt + 1.2}] -7.85 6.55
-hwire m2 $yt -9.5 9.5
+hwire m2 [expr {$yt + 1.2}] -7.85 4.55
+hwire m2 $yt -11.9 11.9
 foreach {name x} $tail_units {
     switch -glob $name {
         MTD* {
             rect m1 [expr {$x - 0.76}] [expr {$yt + 1.8}] [expr {$x + 0.76}] [expr {$yt + 3.0}]
+        }
+        MS? {
+            set side [expr {$x < 0 ? -1 : 1}]
+            via1 [expr {$x + $side * 0.645}] [expr {$yt - 0.6}]
+            via1 [expr {$x - $side * 0.645}] $yt
         }
         MBR {
             via1 [expr {$x - 0.645}] [expr {$yt - 1.2}]
@@ -112,15 +119,19 @@ foreach {name x} $tail_units {
     }
 }
 
-# vbp to the tail gates
-rect m1 -7.48 [expr {$yt - 2.435}] 7.48 [expr {$yt - 2.205}]
+# vbp to the tail gates, passing under the dummy at 7 to reach MSN
+rect m1 -9.13 [expr {$yt - 2.435}] 5.48 [expr {$yt - 2.205}]
+rect m1 -9.13 [expr {$yt - 2.435}] -8.87 [expr {$yt - 1.205}]
+rect m1 5.22 [expr {$yt - 3.115}] 5.48 [expr {$yt - 2.205}]
+rect m1 5.22 [expr {$yt - 3.115}] 9.13 [expr {$yt - 2.885}]
+rect m1 8.87 [expr {$yt - 3.115}] 9.13 [expr {$yt - 1.205}]
 via1 -6 [expr {$yt - 2.32}]
 via2 -6 [expr {$yt - 2.32}]
 vwire m3 -6 [expr {$yt - 2.32}] $top
 
 # Supply rail and well tap
-tap n -10.0 [expr {$yt + 3.0}] 10.0 [expr {$yt + 3.0}]
-rect m1 -10.1 [expr {$yt + 2.7}] 10.1 [expr {$yt + 3.3}]
+tap n -12.0 [expr {$yt + 3.0}] 12.0 [expr {$yt + 3.0}]
+rect m1 -12.1 [expr {$yt + 2.7}] 12.1 [expr {$yt + 3.3}]
 
 # Power-down switch, sources to the tail and drains to common
 device MPD sky130_fd_pr__pfet_01v8_hvt -2 $yp {w 5 l 0.15 nf 4}
@@ -139,7 +150,7 @@ via2 0 [expr {$yp - 1.0}]
 
 # The fingers' gate contacts alternate between top and bottom, so a loop joins them.
 rect m1 -3.6 [expr {$yp + 2.705}] -1.135 [expr {$yp + 2.935}]
-rect m1 -3.6 [expr {$yp - 2.935}] 6.18 [expr {$yp - 2.705}]
+rect m1 -10.03 [expr {$yp - 2.935}] 10.03 [expr {$yp - 2.705}]
 rect m1 -3.6 [expr {$yp - 2.935}] -3.35 [expr {$yp + 2.935}]
 
 # Bleed switch, its gate on the power-down loop
@@ -161,14 +172,26 @@ via1 6 [expr {$yp - 2.82}]
 via2 6 [expr {$yp - 2.82}]
 vwire m3 6 [expr {$yp - 2.82}] $top
 
-rect nwell -10.4 [expr {$yp - 3.3}] 10.4 [expr {$yt + 3.4}]
+# Output switches, shift_p and shift_n from the half units above, gates on the power-down loop
+foreach {name side} {MWP -1 MWN 1} {
+    set x [expr {$side * 9.885}]
+    device $name sky130_fd_pr__pfet_01v8_hvt $x $yp {w 2 l 0.15}
+    rect m1 [expr {$x - 0.145}] [expr {$yp - 2.935}] [expr {$x + 0.145}] [expr {$yp - 1.205}]
+    rect m1 [expr {$x - 0.3}] [expr {$yp + 1.205}] [expr {$x + 0.3}] [expr {$yp + 1.435}]
+    vwire m2 [expr {$side * 9.645}] [expr {$yp + 0.5}] [expr {$yt - 0.6}]
+    via1 [expr {$side * 9.645}] [expr {$yp + 0.5}]
+    via1 [expr {$side * 10.125}] [expr {$yp - 0.5}]
+    via2 [expr {$side * 10.125}] [expr {$yp - 0.5}]
+}
+
+rect nwell -12.4 [expr {$yp - 3.3}] 12.4 [expr {$yt + 3.4}]
 
 # Input pair, ABBA over BAAB with a dummy at each end of a row
-# A is XMinp (gate inp, drain outn), B is XMinn (gate inn, drain outp).
+# A is XMinp (gate inp, drain load_n), B is XMinn (gate inn, drain load_p).
 set pair_rows [list \
     $y1 {MPDUM1 -5 MINP1 -3 MINN1 -1 MINN2 1 MINP2 3 MPDUM2 5} [expr {$y1 + 2.5}] [expr {$y1 - 2.5}] \
     $y2 {MPDUM3 -5 MINN3 -3 MINP3 -1 MINP4 1 MINN4 3 MPDUM4 5} [expr {$y2 - 2.5}] [expr {$y2 + 2.5}]]
-foreach {y row outp_y outn_y} $pair_rows {
+foreach {y row load_p_y load_n_y} $pair_rows {
     foreach {name x} $row {
         device $name sky130_fd_pr__pfet_01v8_lvt $x $y {w 10 l 1}
         switch -glob $name {
@@ -180,18 +203,18 @@ foreach {y row outp_y outn_y} $pair_rows {
                     [expr {max($x + $side * 0.53, $side * 6.4)}] [expr {$y + 4.5}]
             }
             MINP* {
-                via1 [expr {$x - 0.645}] $outn_y
+                via1 [expr {$x - 0.645}] $load_n_y
                 via1 [expr {$x + 0.645}] $y
                 via1 $x [expr {$y + 5.32}]
             }
             MINN* {
-                via1 [expr {$x - 0.645}] $outp_y
+                via1 [expr {$x - 0.645}] $load_p_y
                 via1 [expr {$x + 0.645}] $y
                 via1 $x [expr {$y - 5.32}]
             }
         }
     }
-    foreach y_track [list $outp_y $y $outn_y] {
+    foreach y_track [list $load_p_y $y $load_n_y] {
         hwire m2 $y_track -3.85 3.85
     }
     hwire m2 [expr {$y + 5.32}] -4.2 3.2
@@ -199,16 +222,16 @@ foreach {y row outp_y outn_y} $pair_rows {
     via2 -4 [expr {$y + 5.32}]
     via2 4 [expr {$y - 5.32}]
     via2 0 $y
-    via2 -2 $outp_y
-    via2 2 $outn_y
+    via2 -2 $load_p_y
+    via2 2 $load_n_y
 }
 
-# Inputs, common and outputs on metal3
+# Inputs, common and the loads on metal3
 vwire m3 -4 [expr {$y2 - 5.32}] $top
 vwire m3 4 [expr {$y2 - 5.32}] $top
 vwire m3 0 $y2 [expr {$yp - 1.0}]
-vwire m3 -2 $bottom [expr {$y1 + 2.5}]
-vwire m3 2 $bottom [expr {$y1 + 2.5}]
+vwire m3 -2 [expr {$yb + 0.6}] [expr {$y1 + 2.5}]
+vwire m3 2 [expr {$yb + 0.6}] [expr {$y1 + 2.5}]
 
 # Pair well with its vdd ring, and the substrate ring around it
 rect nwell -6.7 [expr {$y2 - 6.3}] 6.7 [expr {$y1 + 6.3}]
@@ -216,30 +239,54 @@ ring n -6.4 [expr {$y2 - 6.0}] 6.4 [expr {$y1 + 6.0}]
 ring p -7.35 [expr {$y2 - 7.0}] 7.35 [expr {$y1 + 7.0}]
 foreach side {-1 1} {
     via1 [expr {$side * 5.5}] [expr {$y1 + 6.0}]
-    hwire m2 [expr {$y1 + 6.0}] [expr {min($side * 5.37, $side * 9.5)}] [expr {max($side * 5.37, $side * 9.5)}]
-    vwire m2 [expr {$side * 9.3}] [expr {$y1 + 6.0}] [expr {$yt + 3.0}]
-    via1 [expr {$side * 9.3}] [expr {$yt + 3.0}]
+    hwire m2 [expr {$y1 + 6.0}] [expr {min($side * 5.37, $side * 11.9)}] [expr {max($side * 5.37, $side * 11.9)}]
+    vwire m2 [expr {$side * 11.7}] [expr {$y1 + 6.0}] [expr {$yt + 3.0}]
+    via1 [expr {$side * 11.7}] [expr {$yt + 3.0}]
+}
+
+# Source followers beside the pair, each in its own well with an n-tap on its source
+# Gates on load_p and load_n from the metal3 of the loads, sources on outp and outn down to the
+# bottom edge, drains to the substrate ring.
+set yf -18.27
+foreach {name side} {MFP -1 MFN 1} {
+    set x [expr {$side * 9.48}]
+    device $name sky130_fd_pr__pfet_01v8_lvt $x $yf {w 4 l 1}
+    set source [expr {$x + $side * 0.645}]
+    set drain [expr {$x - $side * 0.645}]
+    set body [expr {$side * 10.79}]
+    tap n $body [expr {$yf - 2.0}] $body [expr {$yf + 2.0}]
+    rect nwell [expr {min($side * 11.1, $side * 8.51)}] [expr {$yf - 2.5}] \
+        [expr {max($side * 11.1, $side * 8.51)}] [expr {$yf + 2.5}]
+    rect m1 [expr {min($body, $source)}] [expr {$yf + 0.8}] [expr {max($body, $source)}] [expr {$yf + 1.2}]
+    rect m1 [expr {min($drain, $side * 7.35)}] [expr {$yf - 0.2}] [expr {max($drain, $side * 7.35)}] [expr {$yf + 0.2}]
+    via1 $source $yf
+    via2 $source $yf
+    vwire m3 $source $bottom [expr {$yp - 0.5}]
+    set gate [expr {$yf + 2.32}]
+    via1 $x $gate
+    hwire m2 $gate [expr {min($x, $side * 2)}] [expr {max($x, $side * 2)}]
+    via2 [expr {$side * 2}] $gate
 }
 
 # Diode loads and cross-coupled pair as a cross-quad (dp xp xn dn over dn xn xp dp)
 # Each row: device, x, width, drain net, gate net. Gate lines sit on the wide devices' contacts.
 set load_rows [list \
-    $yl1 1 {MNDUM1 -5 3.5 - - MDP1 -3 3.5 outp outp MXP1 -1 2.5 outp outn \
-            MXN1 1 2.5 outn outp MDN1 3 3.5 outn outn MNDUM2 5 3.5 - -} \
-    $yl2 -1 {MNDUM3 -5 3.5 - - MDN2 -3 3.5 outn outn MXN2 -1 2.5 outn outp \
-            MXP2 1 2.5 outp outn MDP2 3 3.5 outp outp MNDUM4 5 3.5 - -}]
+    $yl1 1 {MNDUM1 -5 3.5 - - MDP1 -3 3.5 load_p load_p MXP1 -1 2.5 load_p load_n \
+            MXN1 1 2.5 load_n load_p MDN1 3 3.5 load_n load_n MNDUM2 5 3.5 - -} \
+    $yl2 -1 {MNDUM3 -5 3.5 - - MDN2 -3 3.5 load_n load_n MXN2 -1 2.5 load_n load_p \
+            MXP2 1 2.5 load_p load_n MDP2 3 3.5 load_p load_p MNDUM4 5 3.5 - -}]
 foreach {y dir row} $load_rows {
-    set track(outp) [expr {$y + 0.8}]
-    set track(outn) [expr {$y - 0.8}]
+    set track(load_p) [expr {$y + 0.8}]
+    set track(load_n) [expr {$y - 0.8}]
     if {$dir > 0} {
-        set line(outp) [expr {$y + 2.07}]
-        set line(outn) [expr {$y + 2.67}]
+        set line(load_p) [expr {$y + 2.07}]
+        set line(load_n) [expr {$y + 2.67}]
     } else {
-        set line(outn) [expr {$y - 2.07}]
-        set line(outp) [expr {$y - 2.67}]
+        set line(load_n) [expr {$y - 2.07}]
+        set line(load_p) [expr {$y - 2.67}]
     }
     foreach {name x w drain gate} $row {
-        device $name sky130_fd_pr__nfet_01v8 $x $y [list w $w l 1]
+        device $name sky130_fd_pr__nfet_01v8_lvt $x $y [list w $w l 1]
         if {$drain eq "-"} {
             # dummy tied into the middle rail
             set near [expr {$y - $dir * 1.6}]
@@ -256,15 +303,15 @@ foreach {y dir row} $load_rows {
         rect m1 [expr {$x - 0.13}] [expr {min($pad, $line($gate))}] [expr {$x + 0.13}] [expr {max($pad, $line($gate))}]
         via1 $x $line($gate)
     }
-    hwire m2 $track(outp) -3.85 2.55
-    hwire m2 $track(outn) -3.85 2.55
+    hwire m2 $track(load_p) -3.85 2.55
+    hwire m2 $track(load_n) -3.85 2.55
     hwire m2 $y -8.8 8.8
-    via2 -2 $track(outp)
-    via2 2 $track(outn)
-    via2 -2 $line(outp)
-    via2 2 $line(outn)
+    via2 -2 $track(load_p)
+    via2 2 $track(load_n)
+    via2 -2 $line(load_p)
+    via2 2 $line(load_n)
 }
-# Gate lines across their two contacts and the output's metal3
+# Gate lines across their two contacts and the load's metal3
 hwire m2 [expr {$yl1 + 2.07}] -3.2 1.2
 hwire m2 [expr {$yl1 + 2.67}] -1.2 3.2
 hwire m2 [expr {$yl2 - 2.07}] -3.2 2.2
@@ -327,8 +374,8 @@ pin inp metal3 -4.2 [expr {$top - 0.4}] -3.8 $top
 pin inn metal3 3.8 [expr {$top - 0.4}] 4.2 $top
 pin vbp metal3 -6.2 [expr {$top - 0.4}] -5.8 $top
 pin amp_pd metal3 5.8 [expr {$top - 0.4}] 6.2 $top
-pin outp metal3 -2.2 $bottom -1.8 [expr {$bottom + 0.4}]
-pin outn metal3 1.8 $bottom 2.2 [expr {$bottom + 0.4}]
+pin outp metal3 -10.325 $bottom -9.925 [expr {$bottom + 0.4}]
+pin outn metal3 9.925 $bottom 10.325 [expr {$bottom + 0.4}]
 set index 1
 foreach name {vdd vss inp inn vbp amp_pd outp outn} {
     select clear
@@ -339,6 +386,8 @@ foreach name {vdd vss inp inn vbp amp_pd outp outn} {
 select clear
 pin common metal3 -0.2 [expr {$y1 - 1.0}] 0.2 [expr {$y1 + 1.0}]
 pin tail metal2 -7.0 [expr {$yt + 1.0}] -6.0 [expr {$yt + 1.4}]
+pin load_p metal3 -2.2 [expr {$y2 - 1.0}] -1.8 [expr {$y2 + 1.0}]
+pin load_n metal3 1.8 [expr {$y2 - 1.0}] 2.2 [expr {$y2 + 1.0}]
 
 # Generated cells get the cell's prefix, since the other core cells save into the same folder.
 foreach cell [cellname list allcells] {
