@@ -126,9 +126,10 @@ Second review
      - Decision time and offset were planned on the schematic core only, while the limit is for the
        extracted core.
      - false pass
-     - The drawn preamp, StrongARM and SR latch will replace their schematics in the core for the
-       decision, offset and model benches.
-     - not built yet (layout), listed as open
+     - The preamp, StrongARM and SR latch are drawn, and every bench of the macro's sign-off runs
+       them extracted. The offset sigma on the schematic is recorded beside the extracted one.
+     - decision_time and offset_sigma in the sign-off run named in the README; drc, lvs and pex of
+       the three cells in signoff/core.toml; `make offset-schematic` for the schematic figure
    * - 15
      - After a sleep longer than the hold time, held_ok is still set, so the macro wakes warm on a drooped
        bias and flags wrong decisions as valid.
@@ -137,6 +138,82 @@ Second review
        ports table of the datasheet states.
      - function bench pulses rst_n during a sleep and checks the cold start that follows
 
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The hold bench tied the tail drains to 1.2 V, so it never saw the preamp's power-down switch
+       move them. In the whole macro at tt, vbp_held rose 12.6 mV within 2 ns of pd rising, as the
+       tail drains went to vdd, and fell back by as much at release. The step reverses, so no row
+       moved, but hold_step reported 0.52 mV as the worst excursion of the held bias.
+     - false pass
+     - The hold bench loads vbp_held with the preamp itself (amp_pd switching half a nanosecond after
+       the switch opens) and the StrongARM in precharge. It prints the step at entry, the droop after
+       it, and the held bias 200 ns after a warm release against its value before entry, with the
+       input common mode at 0.2 or 0.6 V throughout and moved from one to the other during the sleep.
+       hold_step now judges that wake figure and the step at closing. The entry step (13 to 17 mV)
+       is printed, not judged, because the preamp is off while it lasts. No circuit change was
+       needed.
+     - hold bench (hold_step, hold_droop)
+   * - 17
+     - At the skewed process fs (slow NMOS, fast PMOS), 85 C, 1.7 V and 0.2 V of common mode, the
+       preamp's pair has 0.13 V across it and its gain falls to 1.80.
+     - blocks offset at that crossing
+     - The diode loads and the cross-coupled pair are nfet_01v8_lvt on inner nodes, and pfet_01v8_lvt
+       source followers, each in its own n-well tied to its source, lift the outputs to the StrongARM
+       by about 0.4 V. The tail has six units, so the preamp still draws about 40 uA. The StrongARM's
+       pair gains overdrive from it at ss, -40 C. The change was reviewed like the plan (findings
+       below).
+     - preamp_gain_fs in the drawn core's sign-off; the corner crossings document
+
+Review of the follower change
+-----------------------------
+
+The change of finding 17 was reviewed by working cases through it and by `signoff sim` runs of a
+scratch copy of commit 9111e1e on the schematic (function at tt and cm 0.2: 0 errors in 244
+decisions; offset at tt: 2.99 mV; follower headroom, kickback and recovery at tt, ss_cold, ff_hot
+and fs_hot from a probe bench). No case failed a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The followers (4/1 pfet_01v8_lvt), their half-unit sources and the low-threshold loads add
+       about 1.5 mV of offset in quadrature, so the offset sigma rises from 2.39 to 2.99 mV at tt.
+       The row's 4 mV holds, and the plan's offset budget had no line for the followers.
+     - margin
+     - None now. A follower of 8/2 would about halve its share if the 2 mV stretch row is pursued.
+     - offset_sigma, extracted, and `make offset-schematic`
+   * - 19
+     - The half unit slews each output up to about 1.31 V after amp_pd falls, so the preamp settles
+       3 ns later at ss_cold and cm 0.6 (17.4 ns against the 25 ns that a release just before a
+       falling edge leaves).
+     - margin
+     - None needed.
+     - preamp_settle, extracted
+   * - 20
+     - At ss_cold the StrongARM's precharge kicks its inputs up to about 1.69 V for an instant, which
+       leaves the half-unit source 11 mV across it. The input difference before the next edge moves
+       by 0.03 mV.
+     - none
+     - None needed.
+     - function and decision benches
+
 Departures from the plan
 ------------------------
 
@@ -144,9 +221,11 @@ The circuits follow the plan except where a measurement moved them. Figures of t
 are from the sign-off run named in the README; those of earlier versions are from `signoff sim`
 runs of the same bench while designing.
 
-* The preamplifier's tail is seven bias units (35 uA), not eight. The eighth unit feeds bleed sinks
-  that take 10 uA from each output, because the cross-coupled pair alone gave a gain of 2.8 at ff,
-  85 C and 0.2 V of common mode (preamp bench). The block still draws 40 uA at tt.
+* The preamplifier's tail is six bias units (30 uA), not eight. One unit feeds bleed sinks that take
+  10 uA from each load, because the cross-coupled pair alone gave a gain of 2.8 at ff, 85 C and 0.2 V
+  of common mode (preamp bench), and two half units feed source followers between the loads and the
+  StrongARM (finding 17). The loads are nfet_01v8_lvt rather than nfet_01v8. The block still draws
+  about 40 uA at tt.
 * N_REC is 4 and N_COLD is 12. The warm restart of the generator takes one cycle at every corner
   (restart bench, 36 ns at ss_cold) and its cold start with the hold capacitor attached settles in
   0.22 us at worst (startup bench), so both counts keep a wide margin while a cold start stays near
@@ -156,9 +235,5 @@ runs of the same bench while designing.
   The hold switch so closes N_REC cycles after ready in a warm wake, and held_ok is set one and a half
   cycles after the switch closes (half a cycle after ready in a cold wake).
 * The reconnection flop is not gated by not pd at its input. It is reset by pd, which does the same.
-* The sequencer synthesises to 9 flops and 16 other cells, one over the plan's budget of 15.
-* The SR latch takes 0.79 ns at ss, -40 C, 1.7 V against its 0.7 ns share, and the StrongARM's input
-  pair runs at about 0.07 V of overdrive there against the planned 0.15 V. The decision time is
-  still 3.18 ns against 5 ns.
 * The bias block reaches the vbp_gen pull-up through three inverters rather than two, because a PMOS
   pull-up needs an active-low gate.

@@ -44,6 +44,14 @@ Current over budget
    Eight tail units and one bleed unit drew 45 uA. Seven tail units and the bleed unit draw 40 uA
    at tt, and the gain at ff, 85 C rose to 5.2.
 
+Pair in triode at fs, 85 C and 0.2 V
+   At the kit's fs process the pfet_01v8_lvt threshold moves 0.155 V towards zero while the NMOS
+   slow down, so at 85 C, 1.7 V and 0.2 V of input common mode the pair's sources sat at 0.76 V and
+   its drains, the diode loads' Vgs, at 0.63 V. The gain fell to 1.80. Lowering the loads' Vgs alone
+   would starve the StrongARM at ss, -40 C, whose input common mode it also was, and a longer pair
+   raised its saturation voltage as much as its sources. The loads are now low-threshold devices on
+   inner nodes, and source followers drive the StrongARM (corner crossings document, attempt 3).
+
 Latches
 -------
 
@@ -77,6 +85,49 @@ Outputs low at the start of the co-simulation
 Clock path slow at ss
    With an and2_2 for clk_seq the path from clk to the latch clock took 0.72 ns at ss, 1.7 V, close to
    its 0.8 ns share. An and2_4 gives 0.60 ns for 0.3 uA more clock current.
+
+Layout
+------
+
+Kit generators with two or more fingers at L = 0.15
+   The nf=2 and nf=4 cells put their gate contacts at alternate ends, whatever topc and botc say,
+   and their small metal1 pads block the drain strip and fail met1.6 on their own. The StrongARM's
+   tail, the SR latch's wide inverters and its output driver are drawn as nf=1 cells on a shared
+   diffusion, and the schematics list them so. The preamp's power-down switch keeps nf=4 with a
+   metal1 loop that joins and covers its pads.
+
+Devices placed off their grid
+   A generated pfet's bounding box includes its n-well, and a cell with one gate contact is not
+   centred on its gate, so placing cells by their boxes put the StrongARM's PMOS 0.18 um off. Cells
+   are now placed from the centre of their gate, measured once after generation.
+
+Guard rings left open
+   The StrongARM's first rings set the generator's keys for the ring vias under the wrong names, so
+   the rings were not strapped to metal and LVS found 19 nets against 10. The kit rings' metal
+   strips also met at the corners and failed mcon.2 and met1.1. Each cell now draws its own tap
+   rings, with contacts kept 0.3 um from the corners.
+
+Unbalanced StrongARM inner nodes
+   With the xn drains at the ends of the input row, beside the dummies, xn had 1.68 fF to vss and xp
+   0.78 fF, a systematic offset. The row is now dummy A B B A dummy with each drain facing a drain
+   of the other net, and the extracted inner nodes carry 4.71 and 4.74 fF.
+
+Rule faults met on the way
+   A via1 at the corner of the preamp pair's n-well ring left a 0.105 um metal1 notch (met1.2), a via1
+   on a generator's 0.23 um metal1 strip failed its enclosure (via.5a), and a StrongARM gate contact
+   sat 0.205 um from the p-tap (licon.9 with psdm.5a needs 0.235 um). Each was moved or given a
+   landing pad.
+
+Magic scripts that stopped or wrote empty cells
+   A Tcl error stops Magic's script without writing any view and without a failing exit code, so the
+   make rule checks that both views were written anew. `writeall force` also tries to write Magic's
+   unnamed default cell. The scripts delete it first. Two labels under one box made `port make`
+   fail, so every label box is small and apart from the others.
+
+Generated cells of the same size share a name
+   The generators name a cell by a hash of its parameters, so the three scripts would write
+   different cells of the same name into build/layout. Every script renames its generated cells
+   with its own name as a prefix before saving.
 
 Benches and tools
 -----------------
@@ -117,7 +168,35 @@ Two co-simulated sequencers in one run crash ngspice
    library serves one instance. The coldstart bench runs its two starting points (held node at vdd
    and at vss) as two transients of one macro, with alterparam and reset between them.
 
+Negative power-down current at ss_cold
+   The power-down current was the average of the sampled supply currents over 20 clock periods, and
+   the clock edges left an error of up to 2 nA in it: the logic supply read -1.62 nA at ss_cold and
+   the total -0.96 nA. The current bench now integrates each supply's current on a capacitor, which
+   ngspice integrates with the same Gear formula as the devices' charges, so the charge of the edges
+   cancels over whole periods. A known 2 nA load with 20 fF on the clock reads 2.0008 nA at ss_cold
+   in the same run, and the power-down current there is 1.10 nA, every block positive (`signoff sim
+   signoff/comparator.toml current --corner ss_cold` on commit 2b54418).
+
+Hold bench without the preamp
+   The hold bench loaded the held node with tail devices whose drains sat at 1.2 V, so it never saw
+   the preamp's power-down switch let the tail drains rise to vdd. In the macro the held node rises
+   13 to 17 mV at entry and falls back at release. The bench now loads the held node with the preamp
+   and the StrongARM in precharge, with amp_pd switching, and judges the held bias after the wake.
+
+Device probes in benches of drawn cells
+   The preamp bench read the pair's and the tail's saturation voltages from device probes, and the
+   offset bench the pair's threshold difference. The extracted cells renumber their devices, so
+   the probes would void every run; the benches read node voltages instead.
+
+SR latch bench starved at a fixed common mode
+   The first SR latch bench drove the StrongARM at 0.55 V of common mode, below the preamp's output
+   common mode at every corner (0.60 to 0.67 V). At ss_cold the StrongARM's falling output stalled
+   near 0.62 V, above the latch's switching point, and the delay read 3.21 ns on the schematic. The
+   bench now takes its common mode from a replica of one preamp load.
+
 Control-language traps in ngspice
    Vectors made in one plot are gone after the next analysis, `{vdd}` is not expanded inside
    `.control`, and a failed measure voids the run. The benches carry values across in shell
    variables, read the supply from a node, and list the measures that a search expects to fail.
+   `deriv(ln(x))` written inline returns zeros, so the StrongARM bench puts the logarithm in a
+   vector of its own first.

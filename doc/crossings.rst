@@ -1,0 +1,221 @@
+Corner crossings
+================
+
+The specification's three corners (tt; ss, 1.7 V, -40 C; ff, 1.9 V, 85 C) do not reach every
+combination that its ranges allow. Each block's short bench was run once more, outside CI, at the
+crossings below, which `crossings/crossings.toml` defines on top of the macro's sign-off
+configuration. The skewed processes matter here because the preamp is a PMOS pair on NMOS loads and
+the StrongARM an NMOS pair with PMOS precharge. Note that in this kit's "fs" corner the NMOS are slow
+and the PMOS fast (pfet_01v8_lvt's threshold moves 0.155 V towards zero, more than in ff), and "sf" is
+the reverse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ss_hot_low
+     - ss
+     - 1.7 V
+     - 85 C
+     - high
+   * - sf_cold, sf_hot
+     - sf
+     - 1.7 V
+     - -40 C, 85 C
+     - typical
+   * - fs_cold, fs_hot
+     - fs
+     - 1.7 V
+     - -40 C, 85 C
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+
+Every run was made by `crossings/run.sh --schematic`, which calls
+`signoff sim crossings/crossings.toml BENCH --corner CROSSING --schematic` for the benches startup,
+restart, hold, preamp, noise and decision, one after the other. It ran on 2026-12-24 on the
+first-cut schematics of commit 6d4dac9, before the preamp, StrongARM and SR latch were drawn, with
+the benches of commit 2b54418. A row's own points replace the crossing's temperature or supply
+where the row names them: the startup bench always runs at -40 and 85 C, the noise bench and the
+droop at 85 C, and the decision bench at 1.7 V, -40 and 85 C. So the cold and hot forms of a skewed
+process give the same figures for those benches, and the table gives the worst of each row's points.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (us)
+     - Loop gain
+     - Restart (cycles)
+     - Droop (mV)
+     - Held bias after wake (mV)
+     - Preamp gain
+     - Hysteresis (mV)
+     - Settling (ns)
+     - Noise (mV rms)
+     - Decision (ns)
+   * - ff_hot_low
+     - 0.133
+     - 0.472
+     - 1
+     - 0.093
+     - 0.56
+     - 4.32
+     - 0.032
+     - 10.6
+     - 0.332
+     - 1.88
+   * - ss_hot_low
+     - 0.192
+     - 0.464
+     - 1
+     - 0.011
+     - 0.41
+     - 7.68
+     - 0.041
+     - 14.5
+     - 0.218
+     - 3.18
+   * - sf_cold
+     - 0.167
+     - 0.471
+     - 1
+     - 0.007
+     - 0.77
+     - 8.81
+     - 0.038
+     - 12.3
+     - 0.222
+     - 2.35
+   * - sf_hot
+     - 0.167
+     - 0.471
+     - 1
+     - 0.007
+     - 0.60
+     - 7.82
+     - 0.036
+     - 12.6
+     - 0.222
+     - 2.35
+   * - fs_cold
+     - 0.157
+     - 0.464
+     - 1
+     - 0.102
+     - 0.44
+     - 6.71
+     - 0.036
+     - 12.2
+     - 0.620
+     - 2.55
+   * - fs_hot
+     - 0.157
+     - 0.464
+     - 1
+     - 0.102
+     - 0.42
+     - **1.80**
+     - 0.036
+     - 12.5
+     - 0.620
+     - 2.55
+   * - ss_passives_low
+     - 0.140
+     - 0.473
+     - 1
+     - 0.018
+     - 0.70
+     - 8.73
+     - 0.033
+     - 11.2
+     - 0.227
+     - 2.70
+   * - ff_passives_high
+     - 0.181
+     - 0.455
+     - 1
+     - 0.078
+     - 0.44
+     - 5.66
+     - 0.038
+     - 12.6
+     - 0.274
+     - 2.16
+
+Every row is met at every crossing but one. At fs_hot with 0.2 V of input common mode the preamp's
+gain is 1.80 against its row's 4 (7.60 at 0.6 V). There the fast PMOS pair needs only 0.56 V from
+gate to source, so its sources sit at 0.76 V, while the slow NMOS diode loads hold its drains at
+0.63 V. The pair is left with 0.13 V across it and works in triode. The noise row still holds there
+(0.620 mV rms against 0.8, because the latch's share is referred through the low gain) and so does
+the decision time, but the offset budget assumes a gain of 4. The preamp was mended by the third
+attempt below: its loads moved to low-threshold devices on inner nodes, and source followers now
+lift the outputs for the StrongARM. The case stays as a row of the drawn core's sign-off
+(preamp_gain_fs in `signoff/core.toml`, at fs, 85 C, 1.7 V and 0.2 V), whose figure on the drawn
+preamp is in the README.
+
+Attempts at the fs crossing
+---------------------------
+
+The preamp's output common mode is also the StrongARM's input common mode, so lowering it for the
+pair's headroom at fs slows the latch at ss, -40 C, where the decision time is set.
+
+The runs below were made with `signoff sim crossings/crossings.toml preamp --corner CROSSING
+--schematic` and the other benches named, on a scratch copy of the schematics of commit 668f3ef
+with each candidate preamp in place.
+
+First, with an ideal source lowering the loads' common mode by a set amount (a diagnostic, not a
+candidate): the gain at fs_hot, cm 0.2 needs about 0.1 V less (3.97 at 0.08 V, 4.57 at 0.10 V), while
+the StrongARM's decision time at ss_cold, cm 0.6 rises from 1.92 ns to 2.78 ns at 0.03 V and 8.96 ns
+at 0.10 V, because its nfet_01v8_lvt pair is already near its threshold there. So neither wider or
+low-threshold loads nor more bleed current can serve both corners while the loads' drains also
+drive the StrongARM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Attempt
+     - Change
+     - Figures
+     - Outcome
+   * - 1
+     - Input pair at 5/2 instead of 10/1 a finger (the same 40 um2 a side), for a larger overdrive
+       that lifts the pair's sources at cm 0.2.
+     - Gain 2.25 at fs_hot cm 0.2, 3.88 at ff_hot cm 0.2; tail 0.20 V from its rail at ss_cold.
+       The sources rose 0.144 V but the saturation voltage rose almost as much.
+     - fails
+   * - 2
+     - Loads and cross-coupled pair as nfet_01v8_lvt on inner nets load_p and load_n, and pfet_01v8_lvt
+       source followers (4/1, each in its own n-well tied to its source, fed by half bias units through
+       hvt power-down switches) from those nets to the StrongARM.
+     - Gain 4.39 at fs_hot cm 0.2, 6.11 to 8.05 at the specification's corners; StrongARM 0.29 ns at
+       ss_cold; preamp 46.1 uA at tt.
+     - gain met, preamp current over its 40 uA budget
+   * - 3
+     - Attempt 2 with one tail unit fewer (six units, the bleed unit and two half units make 40 uA).
+     - Gain 5.62 at fs_hot cm 0.2, 7.12 at ff_hot cm 0.2 and 6.85 or more at every crossing; settling
+       17.4 ns at worst (ss_cold); StrongARM 0.28 ns and the macro's decision bench 1.05 ns at ss_cold,
+       cm 0.6, -40 C; noise 0.25 mV at worst; preamp 41.1 uA at tt; held bias after a warm wake
+       0.56 mV and wake-up 75.2 ns as before.
+     - met; taken into the design
