@@ -23,10 +23,16 @@ signoff: build
 	$(PYTHON) scripts/results_table.py README.md $(CONFIGS); exit $$status
 
 # the test command of the README, which CI runs
+# The configurations run side by side, because the drawn core's is short and fills the cores
+# that the macro's longest runs leave idle; each log is printed whole once both are done.
 check:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory build && $(MAKE) --no-print-directory test || status=1; \
-	if [ $$status = 0 ]; then for config in $(CONFIGS); do signoff run $$config || status=1; done; fi; \
+	if [ $$status = 0 ]; then \
+		pids=""; for config in $(CONFIGS); do \
+			signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+		for pid in $$pids; do wait $$pid || status=1; done; \
+		for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; fi; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; exit $$status
 

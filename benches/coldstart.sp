@@ -40,12 +40,12 @@ Xqready vflop 0 clk_b ready qready capture
 .control
 set filetype=binary
 save clk vin pd vdd out ready qout qready xdut.xcore.vbp_held
-tran 0.5n 2600n
+tran 0.5n 2600n 0 5n
 write coldstart_hi.raw clk vin pd vdd out ready qout qready xdut.xcore.vbp_held
 alterparam held0=0
 reset
 save clk vin pd vdd out ready qout qready xdut.xcore.vbp_held
-tran 0.5n 2600n
+tran 0.5n 2600n 0 5n
 write coldstart_lo.raw clk vin pd vdd out ready qout qready xdut.xcore.vbp_held
 .endc
 .end

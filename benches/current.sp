@@ -77,7 +77,7 @@ Xknown_p reset_p q_known_p integrator cap=0.1p
 
 * gear integration: trapezoidal rings on the supply currents, step to step
 .option method=gear
-.tran 0.5n 6500n
+.tran 0.5n 6500n 0 5n
 
 * active: charge over 1 us, the integrators' voltage times 10 pF
 .meas tran active_ready find v(ready) at=3500n

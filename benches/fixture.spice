@@ -24,3 +24,12 @@ En sn cm vin 0 -0.5
 Rp sp inp 2k
 Rn sn inn 2k
 .ends input_source
+
+* bias of a block bench: one tail unit as a diode, its current set by a poly resistor
+* About 5 uA at tt, like the generator, but without its constant-gm tracking; a block bench
+* uses it where the generator and hold capacitor are not drawn.
+.subckt bench_bias vdd vss vbp
+Xunit vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xr1 vbp mid vss sky130_fd_pr__res_high_po w=1 l=220
+Xr2 mid vss vss sky130_fd_pr__res_high_po w=1 l=220
+.ends bench_bias

@@ -74,7 +74,7 @@ Xqready vflop 0 clk_b ready qready capture
 
 .control
 save clk vin pd window vdd out ready qout qready
-tran 0.5n 28600n
+tran 0.5n 28600n 0 5n
 set filetype=binary
 write function.raw clk vin pd window vdd out ready qout qready
 .endc

@@ -40,7 +40,7 @@ Xdown vdrv sup cm_down in_hold in_pd held_down held_path
 
 .control
 save v(held_low) v(held_high) v(held_up) v(held_down) v(xlow.hold) v(xlow.bias_pd) v(sup)
-tran 0.5n 6.8u
+tran 0.5n 6.8u 0 5n
 
 * event times at the pins
 let half = vecmax(v(sup))/2

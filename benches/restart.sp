@@ -33,7 +33,7 @@ Vtail tail 0 1.2
 
 .control
 save v(xbias.ns) v(vbp_gen) v(bias_pd) v(sup) i(vsup)
-tran 0.5n 7.5u
+tran 0.5n 7.5u 0 5n
 
 * branch current read across the resistor, settled into 1%; vbp_gen into 1 mV
 let half = vecmax(v(sup))/2

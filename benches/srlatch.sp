@@ -1,4 +1,4 @@
-SR latch delay behind the StrongARM, 10 mV alternating in sign
+SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign
 .include $ROOT/benches/fixture.spice
 
 * supplies: latches, clock driver, logic drivers and capture flop apart
@@ -17,21 +17,21 @@ Vlow low_src 0 0
 Xready_drv vlogic 0 high_src ready logic_driver
 Xpd_drv vlogic 0 low_src pd logic_driver
 
-* 10 mV at the StrongARM, positive for the edges at odd multiples of 50 ns, through 2 kOhm a side
-* as from the preamp's output
-Vin vin 0 pulse(-10m 10m 25n 0.2n 0.2n 49.8n 100n)
+* 1 mV at the preamp's input, positive for the edges at odd multiples of 50 ns, through 2 kOhm a side
+Vin vin 0 pulse(-1m 1m 25n 0.2n 0.2n 49.8n 100n)
+Vcm cm 0 0.4
 Xin vin cm inp inn input_source
 
-* Common mode from a replica of one preamp output, buffered: its diode and cross-coupled loads
-* (12/1) at the 5.4 uA they carry at ss, -40 C. This tracks the preamp's output within 15 mV at tt
-* and ss and sits 40 mV low at ff. A fixed 0.55 V starves the StrongARM's input pair at ss, -40 C
-* and stretches the latch delay past 3 ns.
-Irep 0 rep 5.4u
-XMrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Ecm cm 0 rep 0 1
+* the drawn preamp from a bench bias sets the StrongARM's input common mode and edges
+Vamp vdd_amp 0 {vdd}
+Xbias vdd_amp 0 vbp bench_bias
+Xamp_pd_drv vlogic 0 low_src amp_pd logic_driver
+Xpre vdd_amp 0 inp inn vbp amp_pd amp_p amp_n preamp
+Cw_amp_p amp_p 0 4f
+Cw_amp_n amp_n 0 4f
 
 * StrongARM, SR latch and the ADC's flop, clocked on the falling edge
-Xarm vdd_latch 0 clk inp inn arm_p arm_n strongarm
+Xarm vdd_latch 0 clk amp_p amp_n arm_p arm_n strongarm
 Xsr vdd_latch 0 arm_p arm_n pd ready out srlatch
 Xcapture vflop 0 clk_b out qout capture
 .ic v(xsr.q)=0 v(xsr.q_b)={vdd}

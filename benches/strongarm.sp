@@ -8,18 +8,14 @@ Vamp vdd_amp 0 {vdd}
 Vlatch vdd_latch 0 {vdd}
 Vflop vflop 0 {vdd}
 Vdrv_clk vdrv_clk 0 {vdd}
-Vdrv_bias vdrv_bias 0 {vdd}
-Vdrv_hold vdrv_hold 0 {vdd}
 Vdrv_amp vdrv_amp 0 {vdd}
 Vdrv_pd vdrv_pd 0 {vdd}
 Vdrv_ready vdrv_ready 0 {vdd}
 Vss vss 0 0
 
-* control through kit buffers: bias on, hold switch closed, preamp on, SR latch enabled
+* control through kit buffers: preamp on, SR latch enabled
 Vlow low_src 0 0
 Vhigh high_src 0 {vdd}
-Xbias_pd_drv vdrv_bias vss low_src bias_pd logic_driver
-Xhold_drv vdrv_hold vss low_src hold logic_driver
 Xamp_pd_drv vdrv_amp vss low_src amp_pd logic_driver
 Xpd_drv vdrv_pd vss low_src pd logic_driver
 Xready_drv vdrv_ready vss high_src ready logic_driver
@@ -33,9 +29,8 @@ Vin vin 0 pulse(-1m 1m 25n 0.2n 0.2n 49.8n 100n)
 Vcm cm 0 {cm}
 Xin vin cm inp inn input_source
 
-* bias, preamp, StrongARM, SR latch and the ADC's flop, as in the core
-Xbias vdd_bias vss bias_pd vbp_gen bias
-Xhold vdd_bias vss vbp_gen vbp_held hold hold
+* bench bias, preamp, StrongARM, SR latch and the ADC's flop, as in the core
+Xbias vdd_bias vss vbp_held bench_bias
 Xpre vdd_amp vss inp inn vbp_held amp_pd amp_p amp_n preamp
 Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n strongarm
 Xsr vdd_latch vss arm_p arm_n pd ready out srlatch

@@ -44,7 +44,7 @@ Xqready vflop 0 clk_b ready qready capture
 
 .control
 save clk vin pd measure vdd out ready qout qready
-tran 0.5n 14400n
+tran 0.5n 14400n 0 5n
 set filetype=binary
 write wakeup.raw clk vin pd measure vdd out ready qout qready
 .endc

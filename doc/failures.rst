@@ -148,6 +148,21 @@ Parameter check left in the netlist
    An `initial assert` on N_REC and N_COLD left a `$check` cell in the Yosys netlist, which the SPICE
    writer cannot type out. The check is an elaboration-time `$error` in a named generate block.
 
+CI over its 30 minutes with the drawn cells
+   With the extracted cells and the source followers the function bench took about 25 minutes a run
+   and the whole CI 50 minutes (3002 s on 8 cores, clean-clone run of 1f465f9). Its transient took
+   156,000 points for 28.6 us, because ngspice caps the internal step at the print step (0.5 ns)
+   unless a maximum is given. The long benches now give a 5 ns maximum, which cut a function run at
+   tt from 1132 s to 898 s with the same 244 decisions and no error, and the two sign-off
+   configurations run side by side.
+
+Block benches of the drawn core on schematic leaves
+   The drawn core's preamp and StrongARM benches took their bias from the schematic generator and
+   hold switch, and signoff judges a row of a drawn cell only on a run whose cells are all drawn,
+   so the three rows failed with "bias, hold has no layout yet". Those benches now bias the preamp
+   from one tail unit and a poly resistor (about 5 uA), and the SR latch bench drives the StrongARM
+   from the drawn preamp instead of a replica of the old loads.
+
 Gate-level runs capped at 20 ps steps
    `tran 20p` also caps ngspice's internal step at 20 ps, and a 12.5 us run of the sequencer's kit-cell
    netlist took about 15 minutes. The benches give a 0.5 to 1 ns print step and leave the step to the

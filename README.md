@@ -47,8 +47,10 @@ The offset sigma of the schematic core, for comparison with the extracted figure
 
 ### Drawn core
 
-Each drawn cell has one row of its own, from a short bench, and must be clean in DRC (the kit's
-KLayout and Magic decks) and match its schematic in LVS.
+Each drawn cell has one row of its own, from a short bench of drawn cells only, and must be clean
+in DRC (the kit's KLayout and Magic decks) and match its schematic in LVS. Because the generator is
+not drawn, these benches bias the preamp from one tail unit and a poly resistor (about 5 uA). The
+extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
 <!-- results core: end -->
