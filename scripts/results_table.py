@@ -4,6 +4,7 @@
 import csv
 import datetime
 import json
+import re
 import pathlib
 import subprocess
 import sys
@@ -30,25 +31,43 @@ def load_config(path):
     return {"spec": rows + config.get("spec", []), "bench": benches + config.get("bench", [])}
 
 
-def row_sources(values):
-    """Which netlists made each row's figures: schematic, extracted or both."""
+def bench_cells(folder, bench):
+    """The project's cells that the bench's runs simulated extracted, from the runs' cells.spice."""
+    extracted = set()
+    for cells in (folder / "spec" / bench).glob("*/cells.spice"):
+        for line in cells.read_text().splitlines():
+            match = re.match(r"\* (\w+), extracted by Magic", line)
+            if match and not match[1].startswith("sky130_"):
+                extracted.add(match[1])
+    return sorted(extracted)
+
+
+def row_sources(config, folder):
+    """What each row's runs simulated: the drawn cells extracted, or schematics only."""
+    ran = set()
+    with (folder / "spec" / "values.csv").open(newline="") as handle:
+        ran = {record["row"] for record in csv.DictReader(handle)}
     sources = {}
-    with values.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            sources.setdefault(record["row"], set()).add(record["netlist"])
-    return {row: " and ".join(sorted(kinds)) for row, kinds in sources.items()}
+    for row in config["spec"]:
+        if row["name"] not in ran:
+            continue
+        extracted = bench_cells(folder, row["figure"].split(".")[0])
+        sources[row["name"]] = f"extracted {', '.join(extracted)}" if extracted else "schematic"
+    return sources
 
 
 def results_table(config, folder):
     """signoff's own table of the run, with each line's row name and its netlist added.
 
     The table lists the rows in the configuration's order, each under its 'about' or its name;
-    a line that does not match its row stops the script rather than label a figure wrongly."""
+    a line that does not match its row stops the script rather than label a figure wrongly.
+    signoff calls a run schematic when any of its cells is, so the netlist column names the drawn
+    cells that the run took extracted."""
     lines = (folder / "spec" / "table.md").read_text().strip().splitlines()
     header, body = lines[:2], lines[2:]
     if len(body) != len(config["spec"]):
         raise SystemExit(f"results_table.py: {folder}/spec/table.md has {len(body)} rows, the configuration {len(config['spec'])}")
-    sources = row_sources(folder / "spec" / "values.csv")
+    sources = row_sources(config, folder)
     out = ["| Name " + header[0] + " Netlist |", "|---" + header[1] + "---|"]
     for row, line in zip(config["spec"], body):
         label = row.get("about", row["name"])

@@ -38,11 +38,40 @@ each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit the
 ### Macro
 
 <!-- results comparator: start -->
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 12:50 UTC on commit e9a8700, verdict SIGNOFF OPEN.
+
+| Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| function_typical | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
+| function | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
+| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.357 | ns | ss_cold cm=0.2 temp=85 vdd=1.7 | 0.892 | 1.357 | met on the schematic | extracted preamp, srlatch, strongarm |
+| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.823 | mV | tt cm=0.6, sigma of 30 samples | 2.8092 | 2.823 | met on the schematic | extracted preamp, srlatch, strongarm |
+| noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21541 | mV rms | ff_hot cm=0.2 temp=85 | 0.18237 | 0.21541 | met on the schematic | extracted preamp, strongarm |
+| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.302 | ns | ss_cold cm=0.2 temp=85 | 74.931 | 75.302 | met on the schematic | extracted preamp, srlatch, strongarm |
+| cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67513 | us | ss_cold | 0.67494 | 0.67513 | met on the schematic | extracted preamp, srlatch, strongarm |
+| active_current | supply current at 20 MHz, logic included | at most 110 | 60.424 | uA | tt | 60.424 | 60.424 | met on the schematic | extracted preamp, srlatch, strongarm |
+| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 5.9443 | nA | ff_hot | 1.2629 | 5.9443 | met on the schematic | extracted preamp, srlatch, strongarm |
+| bias_startup | bias generator loaded as in the macro, the worse of a plain supply ramp and a power-down release at 90% of the supply: from that point to bias current within 5% of its final value | at most 2 | 0.19219 | us | ss_cold temp=-40 | 0.12855 | 0.19219 | met on the schematic | schematic |
+| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 |  | % |  |  |  | not measured | not run |
+| logic_bench | logic_bench | at most 0 |  | failures |  |  |  | not measured | not run |
+| flow_setup_slack | flow_setup_slack | at least 0 |  | ns |  |  |  | not measured | not run |
+| flow_hold_slack | flow_hold_slack | at least 0 |  | ns |  |  |  | not measured | not run |
+| flow_violations | flow_violations | at most 0 |  | violations |  |  |  | not measured | not run |
+| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.823 | mV | tt cm=0.6, sigma of 30 samples | 2.8092 | 2.823 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
+| wakeup_stretch | wakeup_stretch | at most 100 | 75.302 | ns | ss_cold cm=0.2 temp=85 | 74.931 | 75.302 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
+| bias_restart | warm restart of the generator with the hold switch open: bias_pd release to the branch current (read across the resistor) within 1% of its settled value, in 50 ns clock cycles | at most 10 | 1 | cycles | tt | 1 | 1 | met on the schematic | schematic |
+| hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.3012 | mV | ff_hot temp=85 | 0.1791 | 0.3012 | met on the schematic | extracted preamp, strongarm |
+| hold_step | held bias 200 ns after a warm release against its value before entry, the preamp on it and the input common mode at 0.2 or 0.6 V or moved between them in the sleep, and the excursion within 200 ns of the switch closing; the worse | at most 5 | 1.0494 | mV | ff_hot | 0.8783 | 1.0494 | met on the schematic | extracted preamp, strongarm |
+| bias_loop_gain | gain around the generator's positive-feedback loop at its operating point, from the small-signal conductance seen at vbp_gen | at most 1 | 0.46473 | A/A | ff_hot temp=-40 | 0.44952 | 0.46473 | met on the schematic | schematic |
+| preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1228 | V/V | ff_hot cm=0.2 | 7.1228 | 10.343 | met on the schematic | extracted preamp, strongarm |
+| preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08123 | mV | ss_cold cm=0.6 | 0.049335 | 0.08123 | met on the schematic | extracted preamp, strongarm |
+| preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 21.375 | ns | ss_cold cm=0.6 | 13.048 | 21.375 | met on the schematic | extracted preamp, strongarm |
 <!-- results comparator: end -->
 
 The offset sigma of the schematic core, for comparison with the extracted figure above:
 
 <!-- record offset_schematic: start -->
+Offset sigma on the schematic core: 2.999 mV at worst (2.991 mV at tt cm=0.2, sigma of 30 samples, 2.999 mV at tt cm=0.6, sigma of 30 samples), from `signoff sim signoff/comparator.toml offset --schematic` of 2026-12-24 09:02 UTC on commit 9111e1e with local changes. Written by `make offset-schematic` (scripts/record_offset.py).
 <!-- record offset_schematic: end -->
 
 ### Drawn core
@@ -53,9 +82,24 @@ not drawn, these benches bias the preamp from one tail unit and a poly resistor 
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
+Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, verdict SIGNOFF PASS.
+
+| Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| preamp_gain_drawn | small-signal differential gain of the drawn preamp from a bench bias of about 5 uA a unit, loaded by the drawn StrongARM in precharge, inputs through 2 kOhm | at least 4 | 6.0461 | V/V | fs_hot cm=0.2 | 6.0461 | 10.608 | met | extracted preamp, strongarm |
+| preamp_gain_fs | gain of the drawn preamp at fs, 85 C, 1.7 V and 0.2 V of input common mode | at least 4 | 6.0461 | V/V | fs_hot cm=0.2 | 6.0461 | 6.0461 | met | extracted preamp, strongarm |
+| strongarm_decision | latch clock edge to a full-swing output difference of the drawn StrongARM, 1 mV at the preamp's input of either sign, loaded by the SR latch | at most 2.5 | 0.8593 | ns | fs_hot cm=0.2 vdd=1.7 | 0.37943 | 0.8593 | met | extracted preamp, srlatch, strongarm |
+| srlatch_delay | StrongARM output crossing half the supply to out crossing half the supply, drawn SR latch loaded by the flop and 10 fF | at most 1 | 0.4964 | ns | ss_cold vdd=1.7 | 0.3558 | 0.4964 | met | extracted preamp, srlatch, strongarm |
 <!-- results core: end -->
 
 <!-- layout core: start -->
+Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, verdict SIGNOFF PASS.
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| preamp | 1369.0 um2 | 221.7 fF |
+| srlatch | 132.8 um2 | 34.4 fF |
+| strongarm | 145.1 um2 | 27.3 fF |
 <!-- layout core: end -->
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their best
@@ -78,6 +122,7 @@ benches and judges every figure against the locked limits. Only a last line of `
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 <!-- record wall_time: start -->
+In the clean-clone CI run of commit e9a8700 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 2122 s on a machine of 8 cores, as printed by the command itself. That is over the 30 minutes that CI aims at; the six function runs (about 20 minutes each with eight runs sharing the cores) set it, and the item is in `signoff/pending`.
 <!-- record wall_time: end -->
 
 The build needs ngspice 45 (with `ngspice vlnggen`), Verilator, Yosys with read_slang, Magic, Python 3
@@ -132,9 +177,31 @@ the SR latch is mirror-symmetric, set and reset sides alike. Areas and extracted
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of its rows.
 
 <!-- benches comparator: start -->
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 12:50 UTC on commit e9a8700, verdict SIGNOFF OPEN. Times are wall times of runs that shared the machine's cores.
+
+| Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
+|---|---|---|---|---|---|
+| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 110.5 min | 20.2 min |
+| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 25.8 min | 3.2 min |
+| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 46.4 min | 1.2 min |
+| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 2.1 min | 0.4 min |
+| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 28.7 min | 5.1 min |
+| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 7.5 min | 2.6 min |
+| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 20.6 min | 7.2 min |
+| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 0.7 min | 0.1 min |
+| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.3 min | 0.1 min |
+| restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.0 min | 0.0 min |
+| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.4 min | 0.3 min |
 <!-- benches comparator: end -->
 
 <!-- benches core: start -->
+Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+
+| Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
+|---|---|---|---|---|---|
+| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.4 min | 0.1 min |
+| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 12.6 min | 1.8 min |
+| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 1.9 min | 0.5 min |
 <!-- benches core: end -->
 
 ## Documents
