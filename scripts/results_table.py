@@ -4,8 +4,8 @@
 import csv
 import datetime
 import json
-import re
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -44,7 +44,6 @@ def bench_cells(folder, bench):
 
 def row_sources(config, folder):
     """What each row's runs simulated: the drawn cells extracted, or schematics only."""
-    ran = set()
     with (folder / "spec" / "values.csv").open(newline="") as handle:
         ran = {record["row"] for record in csv.DictReader(handle)}
     sources = {}
