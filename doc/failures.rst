@@ -166,8 +166,8 @@ Block benches of the drawn core on schematic leaves
 
 Gate-level runs capped at 20 ps steps
    `tran 20p` also caps ngspice's internal step at 20 ps, and a 12.5 us run of the sequencer's kit-cell
-   netlist took about 15 minutes. The benches give a 0.5 to 1 ns print step and leave the step to the
-   truncation error control.
+   netlist took about 15 minutes. The benches give a 0.5 to 1 ns print step, and the long ones a
+   5 ns maximum step, so that the truncation error control sets the step between edges.
 
 vlnggen names its library after a .v file
    Given only .sv sources it writes a file called `.so`. The make rule builds in a folder of its own
