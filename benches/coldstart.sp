@@ -7,6 +7,11 @@ Comparator macro cold start of the bias generator, held node starting at vdd and
 .include ../spice/sequencer_cosim.spice
 .include fixture.spice
 
+* Relative tolerance 1e-3 here, against the 1e-4 of the precision benches: a 2 mV input is
+* judged by clock edges, and at 1e-3 the decisions and edges match a 1e-4 run to 20 ps (README, Simulator
+* tolerance).
+.option reltol=1e-3
+
 .param cm=0.4
 .param held0={vdd}
 

@@ -6,6 +6,11 @@ Comparator macro function: cold start, sleep, held-bias wake-up, reconnection an
 .include ../spice/sequencer_cosim.spice
 .include fixture.spice
 
+* Relative tolerance 1e-3 here, against the 1e-4 of the precision benches: a 2 mV input is
+* judged by clock edges, and at 1e-3 the decisions and edges match a 1e-4 run to 20 ps (README, Simulator
+* tolerance).
+.option reltol=1e-3
+
 .param cm=0.4
 * N_REC of the sequencer: the switch closes N_REC cycles after ready, and pd rises on that edge
 .param n_rec=4
