@@ -11,6 +11,10 @@ all: build
 
 include mk/sequencer.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/races.mk
+include mk/plots.mk
 
 build: sequencer layout
 
