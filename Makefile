@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff check clean offset-schematic layout-pictures
+.PHONY: all build test signoff check clean offset-schematic layout-pictures pin-loads
 
 all: build
 
@@ -50,6 +50,11 @@ layout-pictures: layout
 	mkdir -p doc/layout
 	for cell in $(LAYOUT_CELLS); do $${PYTHON_EXE:?PYTHON_EXE names a Python with the klayout module} \
 		scripts/layout_png.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; done
+
+# load of clk and pd on their drivers at each corner, for the datasheet
+pin-loads: build
+	signoff sim datasheet/datasheet.toml pins
+	grep -H -E "^(clk_ff|pd_ff|ready_level) =" build/signoff/datasheet.sim.pins/spec/pins/*/run.log
 
 clean:
 	rm -rf build
