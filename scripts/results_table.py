@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fills the results and bench tables of the README from the last sign-off runs, and names each run."""
+"""Fills the results and bench tables of the README and the datasheet from the last sign-off runs, and names each run."""
 
 import csv
 import datetime
@@ -11,10 +11,11 @@ import sys
 import tomllib
 
 RECORDS = pathlib.Path("doc/records")
+DATASHEET = pathlib.Path("doc/datasheet.rst")
 
 
-def replace(text, name, body):
-    start, end = f"<!-- {name}: start -->", f"<!-- {name}: end -->"
+def replace(text, name, body, rst=False):
+    start, end = (f".. {name}: start", f".. {name}: end") if rst else (f"<!-- {name}: start -->", f"<!-- {name}: end -->")
     if start not in text or end not in text:
         raise SystemExit(f"results_table.py: the README has no {name} markers")
     head, rest = text.split(start, 1)
@@ -27,7 +28,8 @@ def load_config(path):
     rows, benches = [], []
     if "include" in config:
         included = load_config(config["include"])
-        rows, benches = included["spec"], included["bench"]
+        rows = [dict(row, locked=True) for row in included["spec"]]
+        benches = included["bench"]
     return {"spec": rows + config.get("spec", []), "bench": benches + config.get("bench", [])}
 
 
@@ -82,8 +84,7 @@ def bench_table(config, folder):
         rows.setdefault(row["figure"].split(".")[0], []).append(row["name"])
     lines = ["| Bench | What it runs | Rows | Runs | Time of all runs | Longest run |", "|---|---|---|---|---|---|"]
     for bench in config["bench"]:
-        deck = pathlib.Path(bench["deck"])
-        title = deck.read_text().split("\n", 1)[0].lstrip("* ").strip()
+        title = bench_title(bench)
         times = []
         for run in sorted((folder / "spec" / bench["name"]).glob("*/run.log.cmd")):
             last = max(path.stat().st_mtime for path in run.parent.glob("*.log"))
@@ -92,6 +93,38 @@ def bench_table(config, folder):
         longest = f"{max(times) / 60:.1f} min" if times else ""
         lines.append(f"| {bench['name']} | {title} | {', '.join(rows.get(bench['name'], []))} | {len(times)} | {spent} | {longest} |")
     return "\n".join(lines)
+
+
+def bench_title(bench):
+    """A deck's title line, or the first line of the docstring of a command bench's script."""
+    if "deck" in bench:
+        return pathlib.Path(bench["deck"]).read_text().split("\n", 1)[0].lstrip("* ").strip()
+    scripts = [word for word in bench["command"].split() if pathlib.Path(word).is_file()]
+    if not scripts:
+        raise SystemExit(f"results_table.py: bench {bench['name']} names no script in its command")
+    text = pathlib.Path(scripts[0]).read_text()
+    match = re.search(r'"""(.+?)(?:"""|\n)', text) or re.search(r"^#(?!!)\s*(.+)$", text, re.MULTILINE)
+    if not match:
+        raise SystemExit(f"results_table.py: {scripts[0]} has no docstring or comment to title its bench")
+    return match[1].strip()
+
+
+def datasheet_table(config, folder):
+    """The specification's rows as an reST list-table: limit, worst figure, where, status and netlist."""
+    lines = (folder / "spec" / "table.md").read_text().strip().splitlines()[2:]
+    sources = row_sources(config, folder)
+    out = [".. list-table::", "   :header-rows: 1", "",
+           "   * - Row", "     - Limit", "     - Worst", "     - Where", "     - Status", "     - Netlist"]
+    for row, line in zip(config["spec"], lines):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 8 or cells[0] != row.get("about", row["name"]):
+            raise SystemExit(f"results_table.py: row {row['name']} does not match the line {line[:60]}")
+        _, limit, worst, unit, where, _, _, status = cells
+        if row.get("locked"):
+            value = f"{worst} {unit}" if worst else "not measured"
+            out += [f"   * - {row['name']}", f"     - {limit} {unit}", f"     - {value}", f"     - {where or '-'}",
+                    f"     - {status}", f"     - {sources.get(row['name'], 'not run')}"]
+    return "\n".join(out)
 
 
 def layout_table(report):
@@ -131,6 +164,9 @@ def main(readme, *configs):
         if layout:
             text = replace(text, f"layout {name}", f"{run}\n\n{layout}")
         text = replace(text, f"benches {name}", f"{run} Times are wall times of runs that shared the machine's cores.\n\n{bench_table(config, folder)}")
+        if DATASHEET.is_file() and f".. results {name}: start" in DATASHEET.read_text():
+            sheet = DATASHEET.read_text()
+            DATASHEET.write_text(replace(sheet, f"results {name}", f"\n{run.replace('`', '``')}\n\n{datasheet_table(config, folder)}\n", rst=True))
     for record in sorted(RECORDS.glob("*.md")):
         text = replace(text, f"record {record.stem}", record.read_text().strip())
     readme.write_text(text)
