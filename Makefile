@@ -54,7 +54,7 @@ layout-pictures: layout
 # load of clk and pd on their drivers at each corner, for the datasheet
 pin-loads: build
 	signoff sim datasheet/datasheet.toml pins
-	grep -H -E "^(clk_ff|pd_ff|ready_level) =" build/signoff/datasheet.sim.pins/spec/pins/*/run.log
+	grep -H -E "^(clk_ff|pd_ff|rst_n_ff|ready_level) =" build/signoff/datasheet.sim.pins/spec/pins/*/run.log
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ Comparator macro supply current, active at 20 MHz and in power-down with the clo
 * the devices' charges, so the clock edges leave no error in it. A plain average of the sampled
 * currents was off by up to 2 nA in power-down. A known load on the clock shows the resolution.
 .include ../spice/core.spice
-.include $ROOT/build/gates/sequencer.spice
+.include $ROOT/build/flow/sequencer.spice
 .include fixture.spice
 
 .param cm=0.4

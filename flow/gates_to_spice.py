@@ -10,13 +10,22 @@ SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
 def cell_pins(kit_spice):
+    """Pins of every kit cell, and the names of the cells with no devices."""
     pins = {}
+    empty = set()
+    current = None
     with open(kit_spice) as kit:
         for line in kit:
             match = re.match(r"\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)", line, re.IGNORECASE)
             if match:
-                pins[match.group(1)] = match.group(2).split()
-    return pins
+                current = match.group(1)
+                pins[current] = match.group(2).split()
+                empty.add(current)
+            elif re.match(r"\.ends", line, re.IGNORECASE):
+                current = None
+            elif current and line.strip() and not line.startswith("*"):
+                empty.discard(current)
+    return pins, empty
 
 
 def net_names(module):
@@ -35,10 +44,18 @@ def net_names(module):
     return names
 
 
-def convert(design, pins, top, supplies):
+def convert(design, pins, empty, top, supplies, order=None):
     module = design["modules"][top]
     names = net_names(module)
+    directions = {
+        name: {pin: port["direction"] for pin, port in cell["ports"].items()}
+        for name, cell in design["modules"].items()
+    }
     ports = list(module["ports"])
+    if order:
+        if sorted(order) != sorted(ports):
+            sys.exit(f"--ports {' '.join(order)} does not name the ports {' '.join(ports)}")
+        ports = order
     seen = {}
     for name, port in module["ports"].items():
         for bit in port["bits"]:
@@ -54,12 +71,21 @@ def convert(design, pins, top, supplies):
         kind = cell["type"]
         if kind not in pins:
             sys.exit(f"{instance}: {kind} is not a cell of the kit")
+
+        # Fill and tap cells hold no devices in the kit's netlist; decap cells do, and stay
+        if kind in empty:
+            continue
+
         nodes = []
         for pin in pins[kind]:
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
                 continue
             bits = cell["connections"].get(pin)
+            if bits is None and directions.get(kind, {}).get(pin) == "output":
+                # the flow's dummy clock loads leave their outputs open
+                nodes.append("open_" + re.sub(r"\W", "_", instance) + "_" + pin)
+                continue
             if bits is None or len(bits) != 1 or not isinstance(bits[0], int):
                 sys.exit(f"{instance}: pin {pin} of {kind} is open or constant")
             nodes.append(names[bits[0]])
@@ -72,17 +98,21 @@ def convert(design, pins, top, supplies):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("json", help="netlist written by write_json")
+    parser.add_argument("json", help="netlist written by write_json (flow/netlist.ys)")
     parser.add_argument("kit_spice", help="sky130_fd_sc_hd.spice of the PDK")
     parser.add_argument("output")
     parser.add_argument("--top", default="sequencer")
+    parser.add_argument("--ports", help="port order of the subcircuit, as the RTL declares them "
+                        "(the flow's netlist lists them in alphabetical order)")
     args = parser.parse_args()
 
     with open(args.json) as source:
         design = json.load(source)
-    lines = convert(design, cell_pins(args.kit_spice), args.top, ["vdd", "vss"])
+    pins, empty = cell_pins(args.kit_spice)
+    order = args.ports.split() if args.ports else None
+    lines = convert(design, pins, empty, args.top, ["vdd", "vss"], order)
     with open(args.output, "w") as output:
-        output.write(f"* {args.top}: Yosys netlist of sky130_fd_sc_hd cells, written by gates_to_spice.py\n")
+        output.write(f"* {args.top}: netlist of sky130_fd_sc_hd cells, written by gates_to_spice.py\n")
         output.write("\n".join(lines) + "\n")
 
 
