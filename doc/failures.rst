@@ -216,3 +216,53 @@ Control-language traps in ngspice
    variables, read the supply from a node, and list the measures that a search expects to fail.
    `deriv(ln(x))` written inline returns zeros, so the StrongARM bench puts the logarithm in a
    vector of its own first.
+
+Model, logic and flow
+---------------------
+
+Input steps merged in the model bench
+   The model bench writes its input as a PWL of many points, first printed with four significant
+   digits. From 2.5 us on, the start and end of each 200 ps ramp rounded to the same time and the
+   steps merged. A unit test of the stimulus caught it, and the times are now printed with seven
+   digits.
+
+Icarus 13 and a case on a string
+   The model's parameter reader first used a case statement on the key, which fails at run time in
+   Icarus 13 ("%cmp/u operand width mismatch"). It is an if-else chain now.
+
+Verilator missed a change of out
+   In the model's decision testbench, ``always @(out)`` did not fire when the model's resolve task
+   changed out under Verilator 5.046. ``@(posedge out or negedge out)`` does.
+
+Routed netlist with its ports in the wrong order
+   The flow's final Verilog lists the sequencer's ports alphabetically, and the current bench
+   connects the sequencer by position. The first run on the routed netlist drew 222 uA active and
+   153 uA in power-down, with the generator never powered down. The SPICE writer now takes the port
+   order of the RTL and fails unless it names every port.
+
+Reset held from time zero
+   The first Icarus reset test saw unknown outputs in 133 of 253 checks. The RTL's flops react only
+   when their reset changes, and with pd high from time zero their combined reset never did, so only
+   held_ok was reset. Both logic testbenches now assert reset after time zero.
+
+Hold repair filled the sequencer with delay cells
+   With 0.25 ns of hold uncertainty and 0.2 ns of hold margin, the flow put a delay cell after 8 of
+   the 9 flops (46 cells, 546 um2). The whole clock tree is two levels in a 60 um block, so the hold
+   uncertainty and margin are 0.05 ns now, and the flow adds no delay cells (38 cells, 465 um2).
+
+OpenROAD crash on a fanout count
+   ``sta::max_fanout_violation_count`` crashes OpenROAD when no fanout limit is set, so the flow's
+   report leaves that count out. Slew and capacitance violations are counted.
+
+Debian's Icarus cannot read the model
+   Icarus 12 stops with a syntax error in the model's parameter reader. CI checks for version 13.
+
+Tail-length fault that stopped the bench instead of slowing it
+   The planted slip that must fail model_tdec_1mv draws the StrongARM's tail at L 15 in place of
+   0.15. Its first drawing, which only made room for the longer gates, gave no figure at all: the
+   faulty tail's gate capacitance kicked the tail node far above the supply at each clock edge, and
+   the pair-gate wiring couples inp more strongly to the tail than inn (0.63 against 0.44 fF), so
+   every 1 mV and 3 mV input decided negative. The patch now also moves the tail strap and the
+   outer pair taps and adds a vss line between the clk gates and the pair straps, and the faulty
+   core decides every input in 8.5 to 10.5 ns. On the real layout the tail barely swings, and the
+   mean of the 30 offset samples of the CI run of e9a8700 was 0.2 mV (sigma 2.8 mV).
