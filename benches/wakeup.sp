@@ -48,9 +48,9 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
-save clk vin pd measure vdd out ready qout qready
+save clk vin pd measure vdd out ready qout qready xdut.xcore.vbp_held
 tran 0.5n 14400n 0 5n
 set filetype=binary
-write wakeup.raw clk vin pd measure vdd out ready qout qready
+write wakeup.raw clk vin pd measure vdd out ready qout qready xdut.xcore.vbp_held
 .endc
 .end

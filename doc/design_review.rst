@@ -107,14 +107,15 @@ Second review
      - loses the main figure
      - held_ok changes only on a rising edge of clk_seq, and its next value equals its present one
        whenever ready is low, so neither pd edge can move it.
-     - function bench (warm wakes after pd at 0.3 to 3 ns after an edge); a gate-level sweep of pd over a
-       clock period is still open
+     - function bench (warm wakes after pd at 0.3 to 3 ns after an edge); the gate-level race sweeps
+       record, pd rising at every 2 ns of a period on the routed netlist (25 of 25 warm)
    * - 12
      - A release just before a falling edge: the flop that samples the release can miss the edge while
        held_ok is cleared on it, which leaves the cold-wake state with a good held bias.
      - loses the main figure
      - held_ok is cleared at a rising edge, and only once ready is already high.
-     - function bench (releases 2 ns before a falling edge); a gate-level sweep of the release is still open
+     - function bench (releases 2 ns before a falling edge); the gate-level race sweeps record,
+       releases every 0.2 ns from 2 ns before to 2 ns after a falling edge (every wake warm, finding 22)
    * - 13
      - A release just before a falling edge gives the preamplifier only 25 ns before the first decision,
        and no bench tested that phase.
@@ -213,6 +214,39 @@ and fs_hot from a probe bench). No case failed a row.
      - none
      - None needed.
      - function and decision benches
+
+Findings while planting the last faults
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The StrongARM's pair-gate wiring couples inp more strongly to the tail node than inn (0.63
+       against 0.44 fF in the extracted cell). A tail that swings far, as the planted L 15 tail does
+       at each clock edge, turns that into several millivolts of offset. The real tail barely swings,
+       and the mean of the 30 offset samples in the CI run of e9a8700 was 0.2 mV against a sigma of
+       2.8 mV.
+     - margin
+     - None in the real cell. The fault's patch reroutes the tail strap and the outer pair taps, so
+       that the faulty cell fails on its decision time and not on a wrong decision.
+     - offset_sigma, extracted; the strongarm_tail_length fault
+   * - 22
+     - A release that reaches the pins 0.2 ns or less before a falling clock edge falls inside the
+       recovery window of the falling-edge flops, so ready rises at the next falling edge and the
+       first decision comes 76.2 ns after the release instead of 26 ns. The wake stays warm, its
+       first decision is right, and the hold switch closes N_REC cycles after ready. The race
+       sweep's rule asks for ready at the first falling edge, which no synchroniser meets for a
+       release at the edge itself, so the record lists both points as misses.
+     - none
+     - None needed. The datasheet gives 75 ns plus the decision time as the longest warm wake.
+     - ``make race-sweeps`` (gate-level race sweeps record)
 
 Departures from the plan
 ------------------------

@@ -266,3 +266,8 @@ Tail-length fault that stopped the bench instead of slowing it
    outer pair taps and adds a vss line between the clk gates and the pair straps, and the faulty
    core decides every input in 8.5 to 10.5 ns. On the real layout the tail barely swings, and the
    mean of the 30 offset samples of the CI run of e9a8700 was 0.2 mV (sigma 2.8 mV).
+
+A sweep parameter used only inside a .param
+   The first race bench set its phase in a .param expression that the PWL sources used, and signoff
+   refused the deck because the bench never used {phase} itself. The phase is now written straight
+   into the PWL times.

@@ -167,8 +167,11 @@ def main(readme, *configs):
         if DATASHEET.is_file() and f".. results {name}: start" in DATASHEET.read_text():
             sheet = DATASHEET.read_text()
             DATASHEET.write_text(replace(sheet, f"results {name}", f"\n{run.replace('`', '``')}\n\n{datasheet_table(config, folder)}\n", rst=True))
-    for record in sorted(RECORDS.glob("*.md")):
-        text = replace(text, f"record {record.stem}", record.read_text().strip())
+    for stem in re.findall(r"<!-- record (\w+): start -->", text):
+        record = RECORDS / f"{stem}.md"
+        if not record.is_file():
+            raise SystemExit(f"results_table.py: the README asks for {record}, which does not exist")
+        text = replace(text, f"record {stem}", record.read_text().strip())
     readme.write_text(text)
     return 0
 

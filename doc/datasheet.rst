@@ -1,0 +1,251 @@
+Duty-cycled comparator for a 10-bit SAR ADC on SKY130
+=====================================================
+
+The macro is the comparator of a SAR ADC that sleeps between conversion bursts. A PMOS-input
+preamplifier drives a StrongARM latch and a NAND SR latch, biased by a beta-multiplier constant-gm
+generator. Before the macro sleeps, the preamplifier's tail bias is isolated on a 1 pF MIM
+capacitor. On release the preamplifier runs at once from that held voltage while the generator
+restarts behind it, so the first correct decision comes about 75 ns after pd falls instead of the
+0.7 us of a cold start. A small synchronous sequencer orders power-down, hold, reconnection and the
+ready flag by counting clock cycles.
+
+Every circuit is on the sky130A PDK. The preamplifier, the StrongARM and the SR latch are drawn and
+every transistor figure below was simulated with them extracted from their layouts (capacitance
+only). The bias generator, the hold switch and capacitor, and the kit cells of the clock gate stay
+schematic, with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V, one domain for analog and logic
+   * - inp, inn
+     - analog input
+     - common mode 0.2 to 0.6 V, each side driven through 2 kOhm
+   * - clk
+     - input
+     - 20 MHz, 200 ps edges
+   * - pd
+     - input
+     - power-down, asserted high, asynchronous; it always wins over the clock
+   * - rst_n
+     - input
+     - sequencer reset, asserted low, asynchronous; the next release is a cold start
+   * - out
+     - output
+     - decision, high when inp > inn; drives one sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire
+   * - ready
+     - output
+     - high while decisions are valid
+
+Timing
+------
+
+The macro decides on each rising edge of clk while ready is high. out is valid well within 5 ns of
+the edge at every corner (the decision time row below), so the ADC samples out and ready together
+on the falling edge, 25 ns later. out never moves while ready is low, and it holds its last
+decision while the macro sleeps.
+
+pd may rise at any point of a clock period. Inside the macro the clock stops at once, the SR latch
+is blocked and ready falls without waiting for a clock edge. When pd falls after a short sleep, the
+sequencer raises ready at the next falling edge of clk, and the first decision follows at the
+rising edge after it. That takes 75 ns at most, and at least 25 ns, which the preamplifier needs to
+settle.
+
+The held bias droops by leakage while the macro sleeps. The hold time below is the longest sleep
+after which a warm wake is allowed. After a longer sleep the ADC must pulse rst_n low before it
+releases pd, so the sequencer makes a cold start. A cold start also follows every release that
+comes before the previous wake reached its reconnection, N_REC = 4 rising edges after ready.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - ready
+     - Hold switch
+     - Generator
+     - Preamplifier
+   * - reset, or asleep (pd high)
+     - low
+     - open
+     - off
+     - off
+   * - warm wake, until N_REC rising edges after ready
+     - high from the first falling edge
+     - open, the preamplifier runs on the held bias
+     - restarting
+     - on
+   * - cold wake, until N_COLD = 12 rising edges
+     - low
+     - closed
+     - starting, charging the hold capacitor
+     - on for the last four cycles
+   * - run
+     - high
+     - closed
+     - on
+     - on
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst over the specification's corners (tt at 1.8 V and 27 C; ss at 1.7 V and
+-40 C with resistors and capacitors high; ff at 1.9 V and 85 C with them low) and over the row's own
+conditions. The table is written by ``scripts/results_table.py`` from the sign-off run that it
+names. The Netlist column says which cells that run simulated extracted; the other blocks were
+schematic. The noise is an estimate from .noise of the preamplifier over its bandwidth, with the
+latch's noise referred back through the preamplifier's gain, because ngspice has no periodic noise
+analysis. The model row compares the model with the extracted core.
+
+.. results comparator: start
+.. results comparator: end
+
+Hold time
+---------
+
+The held bias droops by 0.30 mV in 5 us of sleep at worst (ff, 1.9 V, 85 C, the hold_droop row
+of the run above). The hold circuit is budgeted for 2 mV of droop, and at the measured rate the
+droop reaches 2 mV after 33 us, so the hold time is 30 us. The wake-up row itself is simulated after
+5 us of sleep. The longer figure rests on the droop rate, which is set by junction and switch
+leakage and stays constant over a few millivolts of droop.
+
+Input loads
+-----------
+
+The load of each control pin on its driver is the charge that a 200 ps rising edge draws, divided
+by the supply. It was measured by ``make pin-loads`` (``signoff sim datasheet/datasheet.toml pins``,
+benches/pins.sp) on 2026-12-24 with the drawn cells extracted and the sequencer as its routed
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt
+     - ss, 1.7 V, -40 C
+     - ff, 1.9 V, 85 C
+   * - clk
+     - 2.51 fF
+     - 2.34 fF
+     - 2.60 fF
+   * - pd
+     - 8.42 fF
+     - 8.06 fF
+     - 8.86 fF
+   * - rst_n
+     - 2.04 fF
+     - 1.94 fF
+     - 2.17 fF
+
+Area
+----
+
+Only the core's three analog cells are drawn. Their areas come from the layout run of the drawn
+core's sign-off named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - preamp
+     - 1369.0 um2
+   * - StrongARM
+     - 145.1 um2
+   * - SR latch
+     - 132.8 um2
+   * - drawn core, the sum
+     - 1646.9 um2
+
+The bias generator, the hold switch and its capacitor, and the clock-gate cells are not drawn yet.
+The 1 pF hold capacitor alone takes about 500 um2 of cap_mim_m3_1 (2 fF/um2), which can sit above
+the core's devices. The sequencer, routed by the OpenROAD flow on sky130hd, is 38 cells of
+465 um2 in a 60 um by 60 um block.
+
+Model
+-----
+
+``model/comparator_model.sv`` is a real-number SystemVerilog model for the ADC's own simulations.
+It has the macro's pins, with inp and inn as reals, and it runs the sequencer's RTL itself, so its
+warm and cold wakes, N_REC and N_COLD are exactly those of the silicon. The analog core is reduced
+to three equations. A fixed input offset is drawn once from the offset sigma with a seed, a Gaussian
+noise sample is added at every decision, and out follows each enabled rising clock edge after
+the decision time::
+
+   t_dec = t0 + tau * ln(v0 / abs(v)),   v0 = 1 mV
+
+where v is the input plus offset plus noise. A decision that would take longer than half a clock
+period is lost, and out holds. The parameters are read at time zero from a small text file named by
+``+comparator_params=FILE``:
+
+.. code-block:: text
+
+   t0_ns = 0.921600
+   tau_ns = 0.012490
+   v0_mv = 1
+   offset_sigma_mv = 2.998800
+   noise_mv = 0.166400
+   seed = 1
+
+The model bench of the sign-off writes one such file at each corner. It simulates the extracted core
+at 1, 3, 10, 30 and 100 mV, fits t0 and tau at 10 and 100 mV, takes the noise from .noise of the
+preamplifier and latch, and copies the offset sigma from ``model/offset.params`` (written by ``make
+model-offset`` from a sign-off offset run). It then runs the model at 1 mV without offset or noise
+and compares it with the core there (the model_agreement row above). The decision time hardly
+depends on the input size, because most of it is the clock path and the SR latch, so a line fitted
+at 10 and 100 mV reads the 1 mV decision a few per cent early. The model carries no hysteresis,
+memory or kickback from one decision to the next.
+
+A 10-bit SAR conversion of a slow ramp with the model at tt (``make sar-record``, an ideal DAC) gave
+a worst DNL of -0.20 LSB, a worst INL of +0.18 LSB and no missing codes. The record and its run are
+in the README.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (``scripts/plots.py``) from ``signoff sim`` runs at tt, each
+named below with its date and commit. The drawn cells were extracted in every run.
+
+.. figure:: plots/wake_warm.png
+
+   A warm wake after 5 us of power-down at 85 C and 0.2 V of common mode. ready rises at the first
+   falling edge after the release and the first decision follows 75 ns after it. The held bias
+   steps back by 17 mV at the release, undoing the step that the preamplifier's power-down put on it
+   at entry. Wakeup bench, 2026-12-24 15:32 UTC, commit fbc519f with local changes.
+
+.. figure:: plots/wake_cold.png
+
+   A cold start, with the held node starting at vdd and at vss. The generator charges the hold
+   capacitor within 0.2 us of the release, and ready rises N_COLD = 12 cycles after it, 0.675 us
+   to the first decision. Coldstart bench, 2026-12-24 15:33 UTC, commit fbc519f with local changes.
+
+.. figure:: plots/offset.png
+
+   Input offset of 30 fixed-seed mismatch samples at each common mode (sigma 2.81 and 2.82 mV).
+   Offset bench, 2026-12-24 16:21 UTC, commit fbc519f with local changes.
+
+.. figure:: plots/decision_time.png
+
+   Decision time from the clock edge to out against the input difference, for the extracted core
+   and for the model with the parameters fitted at 10 and 100 mV. Model bench, 2026-12-24 16:25
+   UTC, commit a688ece with local changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Preamplifier
+     - StrongARM
+     - SR latch
+   * - .. image:: layout/preamp.png
+     - .. image:: layout/strongarm.png
+     - .. image:: layout/srlatch.png

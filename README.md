@@ -109,11 +109,17 @@ figure and the reason.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's co-simulation library and kit-cell netlist, and the layouts of the drawn cells in `build/layout` |
+| `make` | builds the sequencer's co-simulation library, runs the sequencer through the OpenROAD flow and types its routed netlist out as kit-cell SPICE (`build/flow`), and draws the layouts of the drawn cells in `build/layout` |
 | `make signoff` | builds everything, runs `signoff run` on each configuration in `signoff/`, and fills the results tables above |
 | `make check` | the test command: builds everything from source, runs the tests of the measurement code, runs `signoff run` on each configuration, prints `signoff/pending` and its own wall time |
 | `make offset-schematic` | runs the offset bench on the schematic core (30 fixed-seed samples at tt) and writes its record, `doc/records/offset_schematic.md` |
 | `make layout-pictures` | draws `doc/layout/CELL.png` from each cell's GDS with the klayout module of `$PYTHON_EXE` |
+| `make flow` | the sequencer through the ORFS flow on sky130hd alone; its slack and violations are in `build/flow/report.txt` |
+| `make model-offset` | writes the model's offset sigma, `model/offset.params`, from the offset figures of a sign-off run |
+| `make sar-record` | a 10-bit SAR conversion of a slow ramp on the model with the parameters fitted at tt, written to `doc/records/sar.md` |
+| `make race-sweeps` | pd rising over a clock period and releases around a falling edge on the routed sequencer with the core, at tt, written to `doc/records/races.md` |
+| `make pin-loads` | the load of clk, pd and rst_n on their drivers at each corner, for the datasheet |
+| `make plots` | the datasheet's curves in `doc/plots/` (installs matplotlib for the Python that draws them) |
 | `crossings/run.sh --schematic` | runs each block's short bench at the corner crossings of `crossings/crossings.toml` (outside CI; results in `doc/crossings.rst`) |
 
 `signoff` is a tool the project needs and does not ship: it is the sign-off command installed on the
@@ -125,8 +131,9 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 In the clean-clone CI run of commit e9a8700 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 2122 s on a machine of 8 cores, as printed by the command itself. That is over the 30 minutes that CI aims at; the six function runs (about 20 minutes each with eight runs sharing the cores) set it, and the item is in `signoff/pending`.
 <!-- record wall_time: end -->
 
-The build needs ngspice 45 (with `ngspice vlnggen`), Verilator, Yosys with read_slang, Magic, Python 3
-with NumPy, and the sky130A PDK under `$PDK_ROOT`; `signoff` itself runs KLayout and Netgen.
+The build needs ngspice 45 (with `ngspice vlnggen`), Verilator 5, Icarus Verilog 13, Yosys with
+read_slang, OpenROAD with the ORFS flow under `$FLOW_HOME`, Magic, KLayout, GNU time, Python 3 with
+NumPy, and the sky130A PDK under `$PDK_ROOT`; `signoff` itself runs KLayout and Netgen.
 
 ## Ports
 
@@ -153,6 +160,9 @@ with NumPy, and the sky130A PDK under `$PDK_ROOT`; `signoff` itself runs KLayout
 | `spice/core.spice` | the analog core: all of the above |
 | `spice/comparator.spice` | the macro: core and sequencer |
 | `rtl/sequencer.sv` | wake-up sequencer |
+| `flow/` | the sequencer's ORFS configuration, constraints and run script, and the writer of its routed netlist as SPICE |
+| `model/comparator_model.sv` | real-number model of the macro around the sequencer RTL, with its decision and SAR testbenches |
+| `tests/logic/` | the Verilator testbench around the model and the Icarus reset test |
 | `spice/sequencer_cosim.spice` | the sequencer as a Verilator co-simulation in ngspice (built by `make`) |
 
 ## Layout
@@ -224,8 +234,28 @@ The function, wakeup and coldstart benches run at a relative tolerance of 1e-3, 
 At 1e-4 a function run took 1000 to 1205 s with eight runs sharing the cores, and a scratch run of its first 4 us took 108 s at 1e-4 against 60 s at 1e-3 on one thread. The decision time, offset, noise, current, hold, preamp and start-up benches keep 1e-4, because their figures are fractions of a millivolt or of a nanoampere.
 <!-- record tolerance: end -->
 
+### Records
+
+Records too long for CI are make targets whose results are kept in `doc/records/` with the run that
+made them.
+
+<!-- record sar: start -->
+<!-- record sar: end -->
+
+The gate-level race sweeps (`make race-sweeps`) run the routed sequencer with the core at tt: pd
+rising at 25 points of a clock period, and releases at 21 points from 2 ns before to 2 ns after a
+falling edge. Their record, `doc/records/races.md`, lists every point. Each wake was warm with a right
+first decision and no out change while ready was low, and the longest took 76.2 ns. Two releases, at
+0.2 ns before the falling edge and at the edge itself, raised ready one falling edge later than the
+sweep's own rule asks (finding 22 of the design review), so the record counts 44 of 46 points as
+passing.
+
+<!-- record pin_loads: start -->
+<!-- record pin_loads: end -->
+
 ## Documents
 
+`doc/datasheet.rst` is the datasheet for the ADC's designers.
 `doc/design_review.rst` holds the findings of the design reviews and what covers each.
 `doc/failures.rst` records each design failure met while building, with its cause and fix.
 `doc/crossings.rst` holds the runs of each block's short bench at the corner crossings beyond the
