@@ -37,14 +37,14 @@ Xcapture vflop 0 clk_b out qout capture
 
 .control
 save clk out qout vin vdrv
-tran 0.1n 3.45u 0 0.5n
+tran 0.1n 1.85u 0 0.5n
 let half = v(vdrv)[0]/2
 let high_level = 0.8*v(vdrv)[0]
 let low_level = 0.2*v(vdrv)[0]
 
-* decisions at the edges from 2.6 us, once the bias has settled from its cold start
-let first = 52
-let last = 68
+* decisions at the edges from 1 us, once the bias has settled from its cold start (about 0.4 us)
+let first = 20
+let last = 36
 let worst = 0
 let errors = 0
 let k = first
