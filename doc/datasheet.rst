@@ -108,6 +108,121 @@ latch's noise referred back through the preamplifier's gain, because ngspice has
 analysis. The model row compares the model with the extracted core.
 
 .. results comparator: start
+
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 19:10 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Netlist
+   * - function_typical
+     - at most 0 decisions
+     - 0 decisions
+     - tt cm=0.2
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - function
+     - at most 0 decisions
+     - 0 decisions
+     - tt cm=0.2
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - decision_time
+     - at most 5 ns
+     - 1.357 ns
+     - ss_cold cm=0.2 temp=85 vdd=1.7
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - offset_sigma
+     - at most 4 mV
+     - 2.823 mV
+     - tt cm=0.6, sigma of 30 samples
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - noise
+     - at most 0.8 mV rms
+     - 0.21541 mV rms
+     - ff_hot cm=0.2 temp=85
+     - met on the schematic
+     - extracted preamp, strongarm
+   * - wakeup
+     - at most 200 ns
+     - 75.301 ns
+     - ss_cold cm=0.2 temp=85
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - cold_start
+     - at most 2 us
+     - 0.67513 us
+     - ss_cold
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - active_current
+     - at most 110 uA
+     - 63.225 uA
+     - tt
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - powerdown_current
+     - at most 200 nA
+     - 9.358 nA
+     - ff_hot
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - bias_startup
+     - at most 2 us
+     - 0.19219 us
+     - ss_cold temp=-40
+     - met on the schematic
+     - schematic
+   * - model_agreement
+     - at most 20 %
+     - 11.027 %
+     - ss_cold
+     - met on the schematic
+     - extracted preamp, srlatch, strongarm
+   * - logic_bench
+     - at most 0 failures
+     - 0 failures
+     - tt
+     - met
+     - no SPICE netlist (logic or flow)
+   * - flow_setup_slack
+     - at least 0 ns
+     - 11.954 ns
+     - tt
+     - met
+     - no SPICE netlist (logic or flow)
+   * - flow_hold_slack
+     - at least 0 ns
+     - 0.1874 ns
+     - tt
+     - met
+     - no SPICE netlist (logic or flow)
+   * - flow_violations
+     - at most 0 violations
+     - 0 violations
+     - tt
+     - met
+     - no SPICE netlist (logic or flow)
+   * - offset_sigma_stretch
+     - at most 2 mV
+     - 2.823 mV
+     - tt cm=0.6, sigma of 30 samples
+     - missed on the schematic (stretch)
+     - extracted preamp, srlatch, strongarm
+   * - wakeup_stretch
+     - at most 100 ns
+     - 75.301 ns
+     - ss_cold cm=0.2 temp=85
+     - met on the schematic (stretch)
+     - extracted preamp, srlatch, strongarm
+
 .. results comparator: end
 
 Hold time
@@ -151,7 +266,7 @@ Area
 ----
 
 Only the core's three analog cells are drawn. Their areas come from the layout run of the drawn
-core's sign-off named in the README.
+core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 9b1d1fd).
 
 .. list-table::
    :header-rows: 1

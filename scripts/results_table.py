@@ -52,7 +52,12 @@ def row_sources(config, folder):
     for row in config["spec"]:
         if row["name"] not in ran:
             continue
-        extracted = bench_cells(folder, row["figure"].split(".")[0])
+        bench = row["figure"].split(".")[0]
+        command = next((entry for entry in config["bench"] if entry["name"] == bench and "command" in entry), None)
+        if command is not None and "cell" not in command:
+            sources[row["name"]] = "no SPICE netlist (logic or flow)"
+            continue
+        extracted = bench_cells(folder, bench)
         sources[row["name"]] = f"extracted {', '.join(extracted)}" if extracted else "schematic"
     return sources
 
@@ -86,7 +91,8 @@ def bench_table(config, folder):
     for bench in config["bench"]:
         title = bench_title(bench)
         times = []
-        for run in sorted((folder / "spec" / bench["name"]).glob("*/run.log.cmd")):
+        starts = ("run.log.cmd", "command.log.cmd")
+        for run in sorted(path for start in starts for path in (folder / "spec" / bench["name"]).glob(f"*/{start}")):
             last = max(path.stat().st_mtime for path in run.parent.glob("*.log"))
             times.append(last - run.stat().st_mtime)
         spent = f"{sum(times) / 60:.1f} min" if times else "not run"
@@ -138,10 +144,16 @@ def layout_table(report):
     return "\n".join(lines) if cells else None
 
 
-def run_line(config_path, report):
-    verdict = json.loads(report.read_text())["verdict"]
+def tree_state():
+    """The commit and whether tracked files differ from it, read before this script writes anything."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "uncommitted"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    return commit, bool(dirty)
+
+
+def run_line(config_path, report, state):
+    verdict = json.loads(report.read_text())["verdict"]
+    commit, dirty = state
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return (f"Run: `signoff run {config_path}` of {stamp} on commit {commit}"
             f"{' with local changes' if dirty else ''}, verdict SIGNOFF {verdict}.")
@@ -150,6 +162,7 @@ def run_line(config_path, report):
 def main(readme, *configs):
     readme = pathlib.Path(readme)
     text = readme.read_text()
+    state = tree_state()
     for config_path in configs:
         name = pathlib.Path(config_path).stem
         folder = pathlib.Path("build/signoff") / name
@@ -158,7 +171,7 @@ def main(readme, *configs):
             print(f"results_table.py: {folder} has no report.json or spec/table.md; the README is left as it was", file=sys.stderr)
             return 1
         config = load_config(config_path)
-        run = run_line(config_path, report)
+        run = run_line(config_path, report, state)
         text = replace(text, f"results {name}", f"{run}\n\n{results_table(config, folder)}")
         layout = layout_table(report)
         if layout:

@@ -38,7 +38,7 @@ each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit the
 ### Macro
 
 <!-- results comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 12:50 UTC on commit e9a8700, verdict SIGNOFF OPEN.
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 19:10 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -47,18 +47,18 @@ Run: `signoff run signoff/comparator.toml` of 2026-12-24 12:50 UTC on commit e9a
 | decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.357 | ns | ss_cold cm=0.2 temp=85 vdd=1.7 | 0.892 | 1.357 | met on the schematic | extracted preamp, srlatch, strongarm |
 | offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.823 | mV | tt cm=0.6, sigma of 30 samples | 2.8092 | 2.823 | met on the schematic | extracted preamp, srlatch, strongarm |
 | noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21541 | mV rms | ff_hot cm=0.2 temp=85 | 0.18237 | 0.21541 | met on the schematic | extracted preamp, strongarm |
-| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.302 | ns | ss_cold cm=0.2 temp=85 | 74.931 | 75.302 | met on the schematic | extracted preamp, srlatch, strongarm |
+| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic | extracted preamp, srlatch, strongarm |
 | cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67513 | us | ss_cold | 0.67494 | 0.67513 | met on the schematic | extracted preamp, srlatch, strongarm |
-| active_current | supply current at 20 MHz, logic included | at most 110 | 60.424 | uA | tt | 60.424 | 60.424 | met on the schematic | extracted preamp, srlatch, strongarm |
-| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 5.9443 | nA | ff_hot | 1.2629 | 5.9443 | met on the schematic | extracted preamp, srlatch, strongarm |
+| active_current | supply current at 20 MHz, logic included | at most 110 | 63.225 | uA | tt | 63.225 | 63.225 | met on the schematic | extracted preamp, srlatch, strongarm |
+| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 9.358 | nA | ff_hot | 1.4255 | 9.358 | met on the schematic | extracted preamp, srlatch, strongarm |
 | bias_startup | bias generator loaded as in the macro, the worse of a plain supply ramp and a power-down release at 90% of the supply: from that point to bias current within 5% of its final value | at most 2 | 0.19219 | us | ss_cold temp=-40 | 0.12855 | 0.19219 | met on the schematic | schematic |
-| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 |  | % |  |  |  | not measured | not run |
-| logic_bench | logic_bench | at most 0 |  | failures |  |  |  | not measured | not run |
-| flow_setup_slack | flow_setup_slack | at least 0 |  | ns |  |  |  | not measured | not run |
-| flow_hold_slack | flow_hold_slack | at least 0 |  | ns |  |  |  | not measured | not run |
-| flow_violations | flow_violations | at most 0 |  | violations |  |  |  | not measured | not run |
+| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 11.027 | % | ss_cold | 6.37 | 11.027 | met on the schematic | extracted preamp, srlatch, strongarm |
+| logic_bench | logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
+| flow_setup_slack | flow_setup_slack | at least 0 | 11.954 | ns | tt | 11.954 | 11.954 | met | no SPICE netlist (logic or flow) |
+| flow_hold_slack | flow_hold_slack | at least 0 | 0.1874 | ns | tt | 0.1874 | 0.1874 | met | no SPICE netlist (logic or flow) |
+| flow_violations | flow_violations | at most 0 | 0 | violations | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
 | offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.823 | mV | tt cm=0.6, sigma of 30 samples | 2.8092 | 2.823 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
-| wakeup_stretch | wakeup_stretch | at most 100 | 75.302 | ns | ss_cold cm=0.2 temp=85 | 74.931 | 75.302 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
+| wakeup_stretch | wakeup_stretch | at most 100 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
 | bias_restart | warm restart of the generator with the hold switch open: bias_pd release to the branch current (read across the resistor) within 1% of its settled value, in 50 ns clock cycles | at most 10 | 1 | cycles | tt | 1 | 1 | met on the schematic | schematic |
 | hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.3012 | mV | ff_hot temp=85 | 0.1791 | 0.3012 | met on the schematic | extracted preamp, strongarm |
 | hold_step | held bias 200 ns after a warm release against its value before entry, the preamp on it and the input common mode at 0.2 or 0.6 V or moved between them in the sleep, and the excursion within 200 ns of the switch closing; the worse | at most 5 | 1.0494 | mV | ff_hot | 0.8783 | 1.0494 | met on the schematic | extracted preamp, strongarm |
@@ -66,6 +66,7 @@ Run: `signoff run signoff/comparator.toml` of 2026-12-24 12:50 UTC on commit e9a
 | preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1228 | V/V | ff_hot cm=0.2 | 7.1228 | 10.343 | met on the schematic | extracted preamp, strongarm |
 | preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08123 | mV | ss_cold cm=0.6 | 0.049335 | 0.08123 | met on the schematic | extracted preamp, strongarm |
 | preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 21.375 | ns | ss_cold cm=0.6 | 13.048 | 21.375 | met on the schematic | extracted preamp, strongarm |
+| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.107 | ns | ss_cold | 0.907 | 1.107 | met on the schematic | extracted preamp, srlatch, strongarm |
 <!-- results comparator: end -->
 
 The offset sigma of the schematic core, for comparison with the extracted figure above:
@@ -82,7 +83,7 @@ not drawn, these benches bias the preamp from one tail unit and a poly resistor 
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -93,7 +94,7 @@ Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, 
 <!-- results core: end -->
 
 <!-- layout core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -128,7 +129,15 @@ benches and judges every figure against the locked limits. Only a last line of `
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 <!-- record wall_time: start -->
-In the clean-clone CI run of commit e9a8700 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 2122 s on a machine of 8 cores, as printed by the command itself. That is over the 30 minutes that CI aims at; the six function runs (about 20 minutes each with eight runs sharing the cores) set it, and the item is in `signoff/pending`.
+In the clean-clone CI run of commit 9b1d1fd (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 2501 s on the machine of 8 cores, as printed by the command itself: about 160 s of build (the OpenROAD flow takes most of it), 2158 s for the macro's rows and 159 s for its three planted faults, with the drawn core's configuration running beside them. That is over the 30 minutes that CI aims at, and the item stays in `signoff/pending`.
+
+| Attempt | Commit | Change | make check |
+|---|---|---|---|
+| 1 | e9a8700 | 5 ns maximum step in the long benches, the two configurations side by side | 2122 s |
+| 2 | 8c217ff | reltol 1e-3 in the function, wakeup and coldstart benches (a function run 750 to 790 s in place of 1000 to 1205 s); the model, logic and flow benches, three faults and the flow in the build added in the same run | 2701 s |
+| 3 | 9b1d1fd | the decision and model benches measure from 1 us in place of 2.6 us (the same decision times to 1 ps at ss_cold, tt and ff_hot) | 2501 s |
+
+signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by about 16,000 run-seconds of work. The offset bench (60 runs, about 4000 run-seconds), the function bench (about 4500) and the current bench (three runs of about 700 s, started late by the row order) are the largest shares.
 <!-- record wall_time: end -->
 
 The build needs ngspice 45 (with `ngspice vlnggen`), Verilator 5, Icarus Verilog 13, Yosys with
@@ -187,31 +196,34 @@ the SR latch is mirror-symmetric, set and reset sides alike. Areas and extracted
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of its rows.
 
 <!-- benches comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 12:50 UTC on commit e9a8700, verdict SIGNOFF OPEN. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 19:10 UTC on commit 9b1d1fd, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 110.5 min | 20.2 min |
-| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 25.8 min | 3.2 min |
-| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 46.4 min | 1.2 min |
-| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 2.1 min | 0.4 min |
-| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 28.7 min | 5.1 min |
-| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 7.5 min | 2.6 min |
-| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 20.6 min | 7.2 min |
-| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 0.7 min | 0.1 min |
-| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.3 min | 0.1 min |
-| restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.0 min | 0.0 min |
-| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.4 min | 0.3 min |
+| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 73.6 min | 13.0 min |
+| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 18.8 min | 2.7 min |
+| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 60.7 min | 1.3 min |
+| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 3.0 min | 0.7 min |
+| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 19.8 min | 3.5 min |
+| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 6.1 min | 2.3 min |
+| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 39.1 min | 13.6 min |
+| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 1.3 min | 0.3 min |
+| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.5 min | 0.1 min |
+| restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.1 min | 0.0 min |
+| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.9 min | 0.4 min |
+| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 5.7 min | 2.0 min |
+| logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.3 min | 0.3 min |
+| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 3.1 min | 3.1 min |
 <!-- benches comparator: end -->
 
 <!-- benches core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 12:17 UTC on commit e9a8700, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.4 min | 0.1 min |
-| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 12.6 min | 1.8 min |
-| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 1.9 min | 0.5 min |
+| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.5 min | 0.1 min |
+| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 17.2 min | 2.4 min |
+| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 2.1 min | 0.6 min |
 <!-- benches core: end -->
 
 ### Simulator tolerance
@@ -240,6 +252,31 @@ Records too long for CI are make targets whose results are kept in `doc/records/
 made them.
 
 <!-- record sar: start -->
+A 10-bit SAR conversion of a slow ramp was run on the real-number model of the comparator with the parameters that the model bench fitted at tt (`signoff sim signoff/comparator.toml model --corner tt`, run by the same target), from `make sar-record` of 2026-12-24 15:41 UTC on commit 8a9e0f5 with local changes. The testbench (model/sar_bench.sv) converts 66560 ramp steps of 0.0156 LSB from 10 bits of 0.9766 mV (1000 mV differential full scale), 11 clock cycles a conversion at 20 MHz, in bursts of 16 conversions with 2 us of power-down between them, so every burst starts from a held-bias wake-up of the sequencer RTL.
+
+| Parameter of the model at tt | Value |
+|---|---|
+| t0 | 0.9216 ns |
+| tau | 12.49 ps |
+| v0 | 1 mV |
+| offset sigma | 2.999 mV |
+| noise | 0.1664 mV rms |
+| seed | 1 |
+
+| Result | Value |
+|---|---|
+| Worst DNL | -0.203 LSB at code 640 |
+| Worst INL | +0.184 LSB at code 368 |
+| Missing codes | 0 |
+| Offset (first transition against the ideal one) | +0.09 LSB |
+| Gain error, endpoint | -0.0076 % |
+| Code error against the ideal converter, median | +0 LSB |
+| Conversions more than 1 LSB from that median error | 0 of 66560 |
+| Conversions with ready low during a decision | 0 |
+
+DNL and INL use the endpoint fit, with each transition level taken from the number of ramp steps below it. The offset is the single draw of the model's offset from its sigma with the seed above, so it moves every code by the same amount and does not enter the DNL or INL. What is left in them is the comparator noise, sampled afresh at each decision, and the resolution of the ramp (0.0156 LSB). A decision is lost, and out holds, only where the decision time passes the half clock period, below 1e-837 mV of input with these parameters.
+
+This record covers the comparator alone. The DAC is an ideal binary-weighted array, and the record includes no capacitor mismatch, kT/C noise, sampling switch, reference settling or input source, and no transistor simulation. The model carries no hysteresis or memory from one decision to the next.
 <!-- record sar: end -->
 
 The gate-level race sweeps (`make race-sweeps`) run the routed sequencer with the core at tt: pd
@@ -251,6 +288,13 @@ sweep's own rule asks (finding 22 of the design review), so the record counts 44
 passing.
 
 <!-- record pin_loads: start -->
+Load of the macro's inputs on their drivers, as the charge that a 200 ps rising edge draws divided by the supply, from `make pin-loads` (`signoff sim datasheet/datasheet.toml pins`, benches/pins.sp, the three drawn cells extracted and the sequencer as its routed kit-cell netlist) of 2026-12-24 on commit 8a9e0f5 with the bench's routed-netlist include not yet committed.
+
+| Pin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| clk | 2.51 fF | 2.34 fF | 2.60 fF |
+| pd | 8.42 fF | 8.06 fF | 8.86 fF |
+| rst_n | 2.04 fF | 1.94 fF | 2.17 fF |
 <!-- record pin_loads: end -->
 
 ## Documents
