@@ -6,7 +6,7 @@ preamplifier drives a StrongARM latch and a NAND SR latch, biased by a beta-mult
 generator. Before the macro sleeps, the preamplifier's tail bias is isolated on a 1 pF MIM
 capacitor. On release the preamplifier runs at once from that held voltage while the generator
 restarts behind it, so the first correct decision comes about 75 ns after pd falls instead of the
-0.7 us of a cold start. A small synchronous sequencer orders power-down, hold, reconnection and the
+0.7 us of a cold start (the wakeup and cold_start rows below). A small synchronous sequencer orders power-down, hold, reconnection and the
 ready flag by counting clock cycles.
 
 Every circuit is on the sky130A PDK. The preamplifier, the StrongARM and the SR latch are drawn and
@@ -56,8 +56,9 @@ decision while the macro sleeps.
 pd may rise at any point of a clock period. Inside the macro the clock stops at once, the SR latch
 is blocked and ready falls without waiting for a clock edge. When pd falls after a short sleep, the
 sequencer raises ready at the next falling edge of clk, and the first decision follows at the
-rising edge after it. That takes 75 ns at most, and at least 25 ns, which the preamplifier needs to
-settle.
+rising edge after it. That takes at least 25 ns, which the preamplifier needs to settle, and at
+most 75 ns plus the decision time. A release within about 0.2 ns before a falling edge is taken
+at the next one (76.2 ns in the gate-level race sweeps record, commit a688ece at tt).
 
 The held bias droops by leakage while the macro sleeps. The hold time below is the longest sleep
 after which a warm wake is allowed. After a longer sleep the ADC must pulse rst_n low before it
@@ -301,15 +302,16 @@ the decision time::
 
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
-``+comparator_params=FILE``:
+``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
+commit 9b1d1fd:
 
 .. code-block:: text
 
-   t0_ns = 0.921600
-   tau_ns = 0.012490
+   t0_ns = 0.923019
+   tau_ns = 0.012909
    v0_mv = 1
    offset_sigma_mv = 2.998800
-   noise_mv = 0.166400
+   noise_mv = 0.166427
    seed = 1
 
 The model bench of the sign-off writes one such file at each corner. It simulates the extracted core

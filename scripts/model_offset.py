@@ -13,8 +13,8 @@ class BadInput(Exception):
     pass
 
 
-def worst_sigma(values):
-    """The largest offset_sigma value of a values.csv, with its row."""
+def offset_rows(values):
+    """The offset_sigma rows of a values.csv, each with its figure as a number under "sigma"."""
     values = pathlib.Path(values)
     if not values.is_file():
         raise BadInput(f"{values}: no such file")
@@ -32,7 +32,12 @@ def worst_sigma(values):
             raise BadInput(f"{values}: offset_sigma at {row['where']} is '{row['value']}', not a number")
         if row["unit"] != "mV" or not math.isfinite(row["sigma"]) or row["sigma"] <= 0:
             raise BadInput(f"{values}: offset_sigma at {row['where']} is {row['value']} {row['unit']}")
-    return max(rows, key=lambda row: row["sigma"])
+    return rows
+
+
+def worst_sigma(values):
+    """The largest offset_sigma value of a values.csv, with its row."""
+    return max(offset_rows(values), key=lambda row: row["sigma"])
 
 
 def git(*arguments):
