@@ -27,11 +27,12 @@ signoff: build
 	$(PYTHON) scripts/results_table.py README.md $(CONFIGS); exit $$status
 
 # the test command of the README, which CI runs
+# The build's three parts (co-simulation library, flow, layout) are made side by side.
 # The configurations run side by side, because the drawn core's is short and fills the cores
 # that the macro's longest runs leave idle; each log is printed whole once both are done.
 check:
 	@start=$$(date +%s); status=0; \
-	$(MAKE) --no-print-directory build && $(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory -j3 build && $(MAKE) --no-print-directory test || status=1; \
 	if [ $$status = 0 ]; then \
 		pids=""; for config in $(CONFIGS); do \
 			signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \

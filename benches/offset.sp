@@ -11,7 +11,7 @@ Vlogic vdd_logic 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vflop vflop 0 {vdd}
 
-* 20 MHz clock, rising edges at 25, 75 and 125 ns
+* 20 MHz clock, rising edges at 25 and 75 ns
 Vclk clk_src 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 Xclk vdrv 0 clk_src clk clk_b clock_driver
 
@@ -41,18 +41,20 @@ op
 let bias_ua = -i(vbias)*1e6
 echo "bias_ua = $&bias_ua"
 
-* bisection from +-20 mV in ten steps
-* Each step is three clock cycles from the operating point, and the decision of the edge at 125 ns
-* is read from the flop after the falling edge at 150 ns. The bounds live in shell variables,
+* bisection from +-20 mV in eight steps, to 0.16 mV
+* Each step is two clock cycles from the operating point, and the decision of the edge at 75 ns,
+* the first to follow a decision, is read from the flop after the falling edge at 100 ns. Read at
+* the third edge in ten steps, eight samples at tt, cm 0.2 gave the same offsets to the last digit
+* (CI run of 9b1d1fd against a scratch run on 83e70f3). The bounds live in shell variables,
 * because every transient opens a new plot.
 set low = -20e-3
 set high = 20e-3
-repeat 10
+repeat 8
   let middle = ($low + $high)/2
   alterparam vin = $&middle
   reset
-  tran 0.1n 160n 0 0.5n
-  meas tran q_level find v(qout) at=155n
+  tran 0.1n 110n 0 0.5n
+  meas tran q_level find v(qout) at=105n
   let threshold = v(vdrv)[0]/2
   let middle = ($low + $high)/2
   if q_level > threshold

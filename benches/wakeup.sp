@@ -48,6 +48,10 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (the
+* co-simulated sequencer); xtrtol keeps the 7 of the other benches. The decisions and edges match
+* a trtol-1 run (README, Simulator tolerance).
+set xtrtol=7
 save clk vin pd measure vdd out ready qout qready xdut.xcore.vbp_held
 tran 0.5n 14400n 0 5n
 set filetype=binary
