@@ -12,6 +12,9 @@ export PDK_ROOT
 
 # abc in the flow's synthesis can hang when TMPDIR points elsewhere
 export TMPDIR=/tmp
+# The flow's own make runs its steps one at a time: a parallel make above this script must not
+# hand it jobserver slots, under which it looks for a floorplan file before it is written.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 # Fresh run
 # Every figure below must come from this run, so nothing from an earlier one is left to reuse.
