@@ -12,6 +12,10 @@ Comparator macro cold start of the bias generator, held node starting at vdd and
 * tolerance).
 .option reltol=1e-3
 
+* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
+* tolerance). It is kept out of the noise benches, where it breaks .noise.
+.option klu
+
 .param cm=0.4
 .param held0={vdd}
 
@@ -43,10 +47,6 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.vbp_held)={held0} v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
-* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (the
-* co-simulated sequencer); xtrtol keeps the 7 of the other benches. The decisions and edges match
-* a trtol-1 run (README, Simulator tolerance).
-set xtrtol=7
 set filetype=binary
 save clk vin pd vdd out ready qout qready xdut.xcore.vbp_held
 tran 0.5n 2600n 0 5n

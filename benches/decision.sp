@@ -35,16 +35,22 @@ Xcore vdd_bias vdd_amp vdd_latch vdd_logic 0 inp inn clk pd latch_en
 + seq_ready seq_bias_pd seq_amp_pd seq_hold clk_seq ready out core
 Xcapture vflop 0 clk_b out qout capture
 
+* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
+* tolerance). It is kept out of the noise benches, where it breaks .noise.
+.option klu
+
 .control
 save clk out qout vin vdrv
-tran 0.1n 1.85u 0 0.5n
+tran 0.1n 1.35u 0 0.5n
 let half = v(vdrv)[0]/2
 let high_level = 0.8*v(vdrv)[0]
 let low_level = 0.2*v(vdrv)[0]
 
-* decisions at the edges from 1 us, once the bias has settled from its cold start (about 0.4 us)
-let first = 20
-let last = 36
+* decisions at the edges from 0.5 us, once the bias has settled from its cold start (about 0.3 us):
+* in a scratch run at ss_cold, -40 C, cm 0.2 on 5d30ac9, edges 6 to 19 decided within 5 ps of
+* edges 20 to 36
+let first = 10
+let last = 26
 let worst = 0
 let errors = 0
 let k = first

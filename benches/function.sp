@@ -11,6 +11,10 @@ Comparator macro function: cold start, sleep, held-bias wake-up, reconnection an
 * tolerance).
 .option reltol=1e-3
 
+* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
+* tolerance). It is kept out of the noise benches, where it breaks .noise.
+.option klu
+
 .param cm=0.4
 * N_REC of the sequencer: the switch closes N_REC cycles after ready, and pd rises on that edge
 .param n_rec=4
@@ -78,10 +82,6 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
-* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (the
-* co-simulated sequencer); xtrtol keeps the 7 of the other benches. The decisions and edges match
-* a trtol-1 run (README, Simulator tolerance).
-set xtrtol=7
 save clk vin pd window vdd out ready qout qready
 tran 0.5n 28600n 0 5n
 set filetype=binary

@@ -18,9 +18,10 @@ V0_MV = 1.0
 SEED = 1
 
 # One cold start at 1 mV alternating in sign, as in the decision bench, then four edges a size.
-# The sizes rise, so no decision follows a larger input than its own.
+# The sizes rise, so no decision follows a larger input than its own. The first measured edge is at
+# 0.55 us, after the bias has settled, as in the decision bench.
 SIZES_MV = (1.0, 3.0, 10.0, 30.0, 100.0)
-FIRST_EDGE = 21
+FIRST_EDGE = 11
 EDGES_PER_SIZE = 4
 FIT_SIZES_MV = (10.0, 100.0)
 COMPARED_MV = 1.0

@@ -12,6 +12,10 @@ Comparator macro held-bias wake-up after 5 us of power-down, released after and 
 * tolerance).
 .option reltol=1e-3
 
+* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
+* tolerance). It is kept out of the noise benches, where it breaks .noise.
+.option klu
+
 .param cm=0.4
 
 * supplies: macro, drivers and capture flops apart
@@ -48,10 +52,6 @@ Xqready vflop 0 clk_b ready qready capture
 .ic v(xdut.xcore.xsr.q)=0 v(xdut.xcore.xsr.q_b)={vdd}
 
 .control
-* ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device (the
-* co-simulated sequencer); xtrtol keeps the 7 of the other benches. The decisions and edges match
-* a trtol-1 run (README, Simulator tolerance).
-set xtrtol=7
 save clk vin pd measure vdd out ready qout qready xdut.xcore.vbp_held
 tran 0.5n 14400n 0 5n
 set filetype=binary

@@ -164,6 +164,24 @@ Block benches of the drawn core on schematic leaves
    from one tail unit and a poly resistor (about 5 uA), and the SR latch bench drives the StrongARM
    from the drawn preamp instead of a replica of the old loads.
 
+Co-simulation benches at trtol 7 flipped a decision
+   ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device, so the
+   function, wakeup and coldstart benches ran with a truncation-error tolerance seven times tighter
+   than the other benches. `set xtrtol=7` cut a function run's points from 52,000 to 31,600, but in
+   the clean-clone CI run of c90c9c2 the function bench at ss_cold gave one wrong decision at each
+   common mode: at 20.65 us, 200 ns after the release that a rising-edge flop timed, the StrongARM
+   decided negative with +19.8 mV across the preamp's outputs. A rerun of that deck to 20.8 us with
+   trtol 1 decided it right in 1.44 ns, like the decisions beside it, so the wrong bit came from the
+   looser step control, not from the circuit. The edges of the wake-up bench also moved by up to
+   138 ps against a trtol-1 run. The three benches keep trtol 1; the CI time came from KLU, shorter
+   current windows, and earlier measurement in the decision, model and offset benches instead.
+
+ORFS flow broken by a parallel build
+   With the build's three parts made side by side (`make -j3 build`), the flow's own make took the
+   jobserver of the make above it and stopped with no rule for its floorplan's .sdc. flow/run.sh
+   clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, which then wrote the same routed
+   netlist as a serial build.
+
 Gate-level runs capped at 20 ps steps
    `tran 20p` also caps ngspice's internal step at 20 ps, and a 12.5 us run of the sequencer's kit-cell
    netlist took about 15 minutes. The benches give a 0.5 to 1 ns print step, and the long ones a
