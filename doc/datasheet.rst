@@ -106,11 +106,14 @@ conditions. The table is written by ``scripts/results_table.py`` from the sign-o
 names. The Netlist column says which cells that run simulated extracted; the other blocks were
 schematic. The noise is an estimate from .noise of the preamplifier over its bandwidth, with the
 latch's noise referred back through the preamplifier's gain, because ngspice has no periodic noise
-analysis. The model row compares the model with the extracted core.
+analysis. The model row compares the model with the extracted core. The power-down current is the
+charge drawn over ten clock periods from 0.97 us after entry, when the sleeping nodes are still
+discharging, so it reads above the settled current (at ss_cold, 2.56 nA there against 1.43 nA
+from 1.97 us after entry; the current bench's comments name the runs).
 
 .. results comparator: start
 
-Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 19:10 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 22:21 UTC on commit 8dd6074, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +144,7 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 19:10 UTC on commit 9
      - extracted preamp, srlatch, strongarm
    * - offset_sigma
      - at most 4 mV
-     - 2.823 mV
+     - 2.8253 mV
      - tt cm=0.6, sigma of 30 samples
      - met on the schematic
      - extracted preamp, srlatch, strongarm
@@ -165,13 +168,13 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 19:10 UTC on commit 9
      - extracted preamp, srlatch, strongarm
    * - active_current
      - at most 110 uA
-     - 63.225 uA
+     - 63.252 uA
      - tt
      - met on the schematic
      - extracted preamp, srlatch, strongarm
    * - powerdown_current
      - at most 200 nA
-     - 9.358 nA
+     - 10.345 nA
      - ff_hot
      - met on the schematic
      - extracted preamp, srlatch, strongarm
@@ -183,7 +186,7 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 19:10 UTC on commit 9
      - schematic
    * - model_agreement
      - at most 20 %
-     - 11.027 %
+     - 11.128 %
      - ss_cold
      - met on the schematic
      - extracted preamp, srlatch, strongarm
@@ -213,7 +216,7 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 19:10 UTC on commit 9
      - no SPICE netlist (logic or flow)
    * - offset_sigma_stretch
      - at most 2 mV
-     - 2.823 mV
+     - 2.8253 mV
      - tt cm=0.6, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted preamp, srlatch, strongarm
@@ -267,7 +270,7 @@ Area
 ----
 
 Only the core's three analog cells are drawn. Their areas come from the layout run of the drawn
-core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 9b1d1fd).
+core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 8dd6074).
 
 .. list-table::
    :header-rows: 1
@@ -303,12 +306,12 @@ the decision time::
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
 ``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
-commit 9b1d1fd:
+commit 8dd6074:
 
 .. code-block:: text
 
-   t0_ns = 0.923019
-   tau_ns = 0.012909
+   t0_ns = 0.920477
+   tau_ns = 0.012094
    v0_mv = 1
    offset_sigma_mv = 2.998800
    noise_mv = 0.166427

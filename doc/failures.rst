@@ -154,8 +154,9 @@ CI over its 30 minutes with the drawn cells
    156,000 points for 28.6 us, because ngspice caps the internal step at the print step (0.5 ns)
    unless a maximum is given. The long benches now give a 5 ns maximum, which cut a function run at
    tt from 1132 s to 898 s with the same 244 decisions and no error, and the two sign-off
-   configurations run side by side. The clean-clone CI run of e9a8700 still took 2122 s, so the
-   item stays open.
+   configurations run side by side. The clean-clone CI run of e9a8700 still took 2122 s. The CI run
+   of 8dd6074 took 1483 s, after the solver, window and bisection changes listed in the README under
+   CI wall time.
 
 Block benches of the drawn core on schematic leaves
    The drawn core's preamp and StrongARM benches took their bias from the schematic generator and

@@ -38,26 +38,26 @@ each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit the
 ### Macro
 
 <!-- results comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 19:10 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 22:21 UTC on commit 8dd6074, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
 | function | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
 | decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.357 | ns | ss_cold cm=0.2 temp=85 vdd=1.7 | 0.892 | 1.357 | met on the schematic | extracted preamp, srlatch, strongarm |
-| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.823 | mV | tt cm=0.6, sigma of 30 samples | 2.8092 | 2.823 | met on the schematic | extracted preamp, srlatch, strongarm |
+| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.8253 | mV | tt cm=0.6, sigma of 30 samples | 2.8052 | 2.8253 | met on the schematic | extracted preamp, srlatch, strongarm |
 | noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21541 | mV rms | ff_hot cm=0.2 temp=85 | 0.18237 | 0.21541 | met on the schematic | extracted preamp, strongarm |
 | wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic | extracted preamp, srlatch, strongarm |
 | cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67513 | us | ss_cold | 0.67494 | 0.67513 | met on the schematic | extracted preamp, srlatch, strongarm |
-| active_current | supply current at 20 MHz, logic included | at most 110 | 63.225 | uA | tt | 63.225 | 63.225 | met on the schematic | extracted preamp, srlatch, strongarm |
-| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 9.358 | nA | ff_hot | 1.4255 | 9.358 | met on the schematic | extracted preamp, srlatch, strongarm |
+| active_current | supply current at 20 MHz, logic included | at most 110 | 63.252 | uA | tt | 63.252 | 63.252 | met on the schematic | extracted preamp, srlatch, strongarm |
+| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 10.345 | nA | ff_hot | 2.5627 | 10.345 | met on the schematic | extracted preamp, srlatch, strongarm |
 | bias_startup | bias generator loaded as in the macro, the worse of a plain supply ramp and a power-down release at 90% of the supply: from that point to bias current within 5% of its final value | at most 2 | 0.19219 | us | ss_cold temp=-40 | 0.12855 | 0.19219 | met on the schematic | schematic |
-| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 11.027 | % | ss_cold | 6.37 | 11.027 | met on the schematic | extracted preamp, srlatch, strongarm |
+| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 11.128 | % | ss_cold | 6.208 | 11.128 | met on the schematic | extracted preamp, srlatch, strongarm |
 | logic_bench | logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
 | flow_setup_slack | flow_setup_slack | at least 0 | 11.954 | ns | tt | 11.954 | 11.954 | met | no SPICE netlist (logic or flow) |
 | flow_hold_slack | flow_hold_slack | at least 0 | 0.1874 | ns | tt | 0.1874 | 0.1874 | met | no SPICE netlist (logic or flow) |
 | flow_violations | flow_violations | at most 0 | 0 | violations | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
-| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.823 | mV | tt cm=0.6, sigma of 30 samples | 2.8092 | 2.823 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
+| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.8253 | mV | tt cm=0.6, sigma of 30 samples | 2.8052 | 2.8253 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
 | wakeup_stretch | wakeup_stretch | at most 100 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
 | bias_restart | warm restart of the generator with the hold switch open: bias_pd release to the branch current (read across the resistor) within 1% of its settled value, in 50 ns clock cycles | at most 10 | 1 | cycles | tt | 1 | 1 | met on the schematic | schematic |
 | hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.3012 | mV | ff_hot temp=85 | 0.1791 | 0.3012 | met on the schematic | extracted preamp, strongarm |
@@ -66,7 +66,7 @@ Run: `signoff run signoff/comparator.toml` of 2026-12-24 19:10 UTC on commit 9b1
 | preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1228 | V/V | ff_hot cm=0.2 | 7.1228 | 10.343 | met on the schematic | extracted preamp, strongarm |
 | preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08123 | mV | ss_cold cm=0.6 | 0.049335 | 0.08123 | met on the schematic | extracted preamp, strongarm |
 | preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 21.375 | ns | ss_cold cm=0.6 | 13.048 | 21.375 | met on the schematic | extracted preamp, strongarm |
-| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.107 | ns | ss_cold | 0.907 | 1.107 | met on the schematic | extracted preamp, srlatch, strongarm |
+| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.106 | ns | ss_cold | 0.907 | 1.106 | met on the schematic | extracted preamp, srlatch, strongarm |
 <!-- results comparator: end -->
 
 The offset sigma of the schematic core, for comparison with the extracted figure above:
@@ -83,7 +83,7 @@ not drawn, these benches bias the preamp from one tail unit and a poly resistor 
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, 
 <!-- results core: end -->
 
 <!-- layout core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, verdict SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -129,15 +129,17 @@ benches and judges every figure against the locked limits. Only a last line of `
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 <!-- record wall_time: start -->
-In the clean-clone CI run of commit 9b1d1fd (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 2501 s on the machine of 8 cores, as printed by the command itself: about 160 s of build (the OpenROAD flow takes most of it), 2158 s for the macro's rows and 159 s for its three planted faults, with the drawn core's configuration running beside them. That is over the 30 minutes that CI aims at, and the item stays in `signoff/pending`.
+In the clean-clone CI run of commit 8dd6074 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1483 s on the machine of 8 cores, as printed by the command itself: about 140 s of build and unit tests, 1220 s for the macro's rows and 120 s for its three planted faults, with the drawn core's configuration (166 s of rows) running beside them. That is within the 30 minutes that CI aims at.
 
 | Attempt | Commit | Change | make check |
 |---|---|---|---|
 | 1 | e9a8700 | 5 ns maximum step in the long benches, the two configurations side by side | 2122 s |
 | 2 | 8c217ff | reltol 1e-3 in the function, wakeup and coldstart benches (a function run 750 to 790 s in place of 1000 to 1205 s); the model, logic and flow benches, three faults and the flow in the build added in the same run | 2701 s |
 | 3 | 9b1d1fd | the decision and model benches measure from 1 us in place of 2.6 us (the same decision times to 1 ps at ss_cold, tt and ff_hot) | 2501 s |
+| 4 | c90c9c2 | trtol 7 in the co-simulation benches, current windows of ten periods from 1.1 us and from 0.97 us after entry, offset bisection in eight steps read at the second edge, the build's parts side by side | 1541 s, but the function row failed at ss_cold (design failures, Co-simulation benches at trtol 7 flipped a decision) |
+| 5 | 8dd6074 | trtol 1 again; the KLU solver in the transient benches; the decision and model benches measure from 0.5 us | 1483 s |
 
-signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by about 16,000 run-seconds of work. The offset bench (60 runs, about 4000 run-seconds), the function bench (about 4500) and the current bench (three runs of about 700 s, started late by the row order) are the largest shares.
+signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 8dd6074 the macro's rows took about 9,100 run-seconds: the function bench 3695 (six runs), the offset bench 1926 (60 runs), the wakeup bench 853 (six runs), the decision bench 813 (twelve runs) and the current bench 790 (three runs, which start late by the row order and end last).
 <!-- record wall_time: end -->
 
 The build needs ngspice 45 (with `ngspice vlnggen`), Verilator 5, Icarus Verilog 13, Yosys with
@@ -196,33 +198,33 @@ the SR latch is mirror-symmetric, set and reset sides alike. Areas and extracted
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of its rows.
 
 <!-- benches comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 19:10 UTC on commit 9b1d1fd, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 22:21 UTC on commit 8dd6074, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 73.6 min | 13.0 min |
-| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 18.8 min | 2.7 min |
-| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 60.7 min | 1.3 min |
-| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 3.0 min | 0.7 min |
-| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 19.8 min | 3.5 min |
-| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 6.1 min | 2.3 min |
-| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 39.1 min | 13.6 min |
-| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 1.3 min | 0.3 min |
-| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.5 min | 0.1 min |
+| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 61.1 min | 10.4 min |
+| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 13.3 min | 2.1 min |
+| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 32.1 min | 0.8 min |
+| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 2.4 min | 0.6 min |
+| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 14.3 min | 2.6 min |
+| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 3.8 min | 1.4 min |
+| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 13.2 min | 4.6 min |
+| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 1.2 min | 0.3 min |
+| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.4 min | 0.1 min |
 | restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.1 min | 0.0 min |
-| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.9 min | 0.4 min |
-| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 5.7 min | 2.0 min |
+| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.8 min | 0.3 min |
+| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 3.9 min | 1.3 min |
 | logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.3 min | 0.3 min |
-| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 3.1 min | 3.1 min |
+| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.7 min | 2.7 min |
 <!-- benches comparator: end -->
 
 <!-- benches core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 18:34 UTC on commit 9b1d1fd, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.5 min | 0.1 min |
-| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 17.2 min | 2.4 min |
+| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.6 min | 0.1 min |
+| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 17.0 min | 2.3 min |
 | srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 2.1 min | 0.6 min |
 <!-- benches core: end -->
 
@@ -244,6 +246,22 @@ The function, wakeup and coldstart benches run at a relative tolerance of 1e-3, 
 | coldstart, ss_cold, both start points | 2 starts | 1, 1, same sequence | 10.0 ps (ready) | 0.675126 us | 0.675132 us | 60 s |
 
 At 1e-4 a function run took 1000 to 1205 s with eight runs sharing the cores, and a scratch run of its first 4 us took 108 s at 1e-4 against 60 s at 1e-3 on one thread. The decision time, offset, noise, current, hold, preamp and start-up benches keep 1e-4, because their figures are fractions of a millivolt or of a nanoampere.
+
+#### Linear solver
+
+The function, wakeup, coldstart, current, decision and offset benches use ngspice's KLU solver in place of its default sparse solver (`.option klu`); the noise benches keep the default, under which .noise works. The waveforms of the clean-clone CI run of 8dd6074 (KLU) were compared with those of the CI run of 9b1d1fd (sparse solver, the same tolerances) by `scripts/compare_edges.py`:
+
+| Bench | Runs compared | out and ready edges | Figures |
+|---|---|---|---|
+| function | all six | the same sequence, largest shift 1.8 ps | 0 errors in both |
+| wakeup | all six | the same sequence, largest shift 0.0 ps | the same to the printed digit (74.932 to 75.301 ns) |
+| coldstart | all three, both start points | the same sequence, largest shift 0.0 ps | the same to the printed digit |
+
+The only difference is in the bench's capture flops, in the function and coldstart runs at tt and ff_hot and in every wakeup run: under KLU their operating point holds a 1, which they drop at the first falling clock edge (25.4 to 25.5 ns), before ready can rise; every later edge of theirs is within 2.9 ps. The decision bench's twelve figures agree to 0.5 ps (now read at edges 10 to 26 against 20 to 36 before), and the offset sigma is 2.825 mV against 2.823 mV, with the bisection's resolution changed from 0.04 to 0.16 mV in the same commit. The model bench, which now measures from the edge at 0.55 us, fitted t0 = 0.9205 ns and tau = 12.09 ps at tt against 0.9230 ns and 12.91 ps (the spread of its decision times from 10 to 100 mV is 27.9 ps against 29.7 ps), and its rows moved from 1.107 to 1.106 ns (model_tdec_1mv) and from 11.03 to 11.13 % (model_agreement).
+
+#### Step control with the co-simulated sequencer
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device, as the co-simulation benches do. Restoring 7 with `set xtrtol=7` cut a function run from 52,000 to 31,600 time points, but in the clean-clone CI run of c90c9c2 it gave one wrong decision at ss_cold at each common mode, which a trtol-1 rerun decided right (design failures, Co-simulation benches at trtol 7 flipped a decision), and the wake-up bench's out edges moved by up to 138 ps against trtol 1. The benches keep trtol 1.
 <!-- record tolerance: end -->
 
 ### Records

@@ -10,3 +10,19 @@ The function, wakeup and coldstart benches run at a relative tolerance of 1e-3, 
 | coldstart, ss_cold, both start points | 2 starts | 1, 1, same sequence | 10.0 ps (ready) | 0.675126 us | 0.675132 us | 60 s |
 
 At 1e-4 a function run took 1000 to 1205 s with eight runs sharing the cores, and a scratch run of its first 4 us took 108 s at 1e-4 against 60 s at 1e-3 on one thread. The decision time, offset, noise, current, hold, preamp and start-up benches keep 1e-4, because their figures are fractions of a millivolt or of a nanoampere.
+
+#### Linear solver
+
+The function, wakeup, coldstart, current, decision and offset benches use ngspice's KLU solver in place of its default sparse solver (`.option klu`); the noise benches keep the default, under which .noise works. The waveforms of the clean-clone CI run of 8dd6074 (KLU) were compared with those of the CI run of 9b1d1fd (sparse solver, the same tolerances) by `scripts/compare_edges.py`:
+
+| Bench | Runs compared | out and ready edges | Figures |
+|---|---|---|---|
+| function | all six | the same sequence, largest shift 1.8 ps | 0 errors in both |
+| wakeup | all six | the same sequence, largest shift 0.0 ps | the same to the printed digit (74.932 to 75.301 ns) |
+| coldstart | all three, both start points | the same sequence, largest shift 0.0 ps | the same to the printed digit |
+
+The only difference is in the bench's capture flops, in the function and coldstart runs at tt and ff_hot and in every wakeup run: under KLU their operating point holds a 1, which they drop at the first falling clock edge (25.4 to 25.5 ns), before ready can rise; every later edge of theirs is within 2.9 ps. The decision bench's twelve figures agree to 0.5 ps (now read at edges 10 to 26 against 20 to 36 before), and the offset sigma is 2.825 mV against 2.823 mV, with the bisection's resolution changed from 0.04 to 0.16 mV in the same commit. The model bench, which now measures from the edge at 0.55 us, fitted t0 = 0.9205 ns and tau = 12.09 ps at tt against 0.9230 ns and 12.91 ps (the spread of its decision times from 10 to 100 mV is 27.9 ps against 29.7 ps), and its rows moved from 1.107 to 1.106 ns (model_tdec_1mv) and from 11.03 to 11.13 % (model_agreement).
+
+#### Step control with the co-simulated sequencer
+
+ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device, as the co-simulation benches do. Restoring 7 with `set xtrtol=7` cut a function run from 52,000 to 31,600 time points, but in the clean-clone CI run of c90c9c2 it gave one wrong decision at ss_cold at each common mode, which a trtol-1 rerun decided right (design failures, Co-simulation benches at trtol 7 flipped a decision), and the wake-up bench's out edges moved by up to 138 ps against trtol 1. The benches keep trtol 1.

@@ -1,9 +1,11 @@
-In the clean-clone CI run of commit 9b1d1fd (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 2501 s on the machine of 8 cores, as printed by the command itself: about 160 s of build (the OpenROAD flow takes most of it), 2158 s for the macro's rows and 159 s for its three planted faults, with the drawn core's configuration running beside them. That is over the 30 minutes that CI aims at, and the item stays in `signoff/pending`.
+In the clean-clone CI run of commit 8dd6074 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1483 s on the machine of 8 cores, as printed by the command itself: about 140 s of build and unit tests, 1220 s for the macro's rows and 120 s for its three planted faults, with the drawn core's configuration (166 s of rows) running beside them. That is within the 30 minutes that CI aims at.
 
 | Attempt | Commit | Change | make check |
 |---|---|---|---|
 | 1 | e9a8700 | 5 ns maximum step in the long benches, the two configurations side by side | 2122 s |
 | 2 | 8c217ff | reltol 1e-3 in the function, wakeup and coldstart benches (a function run 750 to 790 s in place of 1000 to 1205 s); the model, logic and flow benches, three faults and the flow in the build added in the same run | 2701 s |
 | 3 | 9b1d1fd | the decision and model benches measure from 1 us in place of 2.6 us (the same decision times to 1 ps at ss_cold, tt and ff_hot) | 2501 s |
+| 4 | c90c9c2 | trtol 7 in the co-simulation benches, current windows of ten periods from 1.1 us and from 0.97 us after entry, offset bisection in eight steps read at the second edge, the build's parts side by side | 1541 s, but the function row failed at ss_cold (design failures, Co-simulation benches at trtol 7 flipped a decision) |
+| 5 | 8dd6074 | trtol 1 again; the KLU solver in the transient benches; the decision and model benches measure from 0.5 us | 1483 s |
 
-signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by about 16,000 run-seconds of work. The offset bench (60 runs, about 4000 run-seconds), the function bench (about 4500) and the current bench (three runs of about 700 s, started late by the row order) are the largest shares.
+signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 8dd6074 the macro's rows took about 9,100 run-seconds: the function bench 3695 (six runs), the offset bench 1926 (60 runs), the wakeup bench 853 (six runs), the decision bench 813 (twelve runs) and the current bench 790 (three runs, which start late by the row order and end last).
