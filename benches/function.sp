@@ -58,8 +58,9 @@ Xpdflop clk pd_d 0 0 vdrv vdrv pd_b sky130_fd_sc_hd__dfxtp_1
 Xpdor pd_a pd_b 0 0 vdrv vdrv pd sky130_fd_sc_hd__or2_2
 
 * decisions that must be valid: from 200 ns after a warm release and 2 us after a cold one, to the next entry
-* Each burst lasts only as long as its case needs: a warm one runs past the switch's reconnection
-* and held_ok, so that the next wake is warm again, with two to six decisions in its window.
+* Each burst lasts only as long as its case needs. A warm one, unless it ends on the N_REC edge on
+* purpose, runs past the reconnection and held_ok, so that the next wake is warm again. A window
+* holds one to eight decisions.
 Vwindow window 0 pwl(0 0
 + 2226n 0 2226.1n 1 2530n 1 2530.1n 0
 + 7726n 0 7726.1n 1 8030n 1 8030.1n 0

@@ -113,7 +113,7 @@ from 1.97 us after entry; the current bench's comments name the runs).
 
 .. results comparator: start
 
-Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 22:21 UTC on commit 8dd6074, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 23:24 UTC on commit 33cc892, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 22:21 UTC on commit 8
      - extracted preamp, srlatch, strongarm
    * - decision_time
      - at most 5 ns
-     - 1.357 ns
+     - 1.3567 ns
      - ss_cold cm=0.2 temp=85 vdd=1.7
      - met on the schematic
      - extracted preamp, srlatch, strongarm
@@ -270,7 +270,7 @@ Area
 ----
 
 Only the core's three analog cells are drawn. Their areas come from the layout run of the drawn
-core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 8dd6074).
+core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 33cc892).
 
 .. list-table::
    :header-rows: 1
@@ -306,7 +306,7 @@ the decision time::
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
 ``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
-commit 8dd6074:
+commit 33cc892:
 
 .. code-block:: text
 

@@ -38,13 +38,13 @@ each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit the
 ### Macro
 
 <!-- results comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 22:21 UTC on commit 8dd6074, verdict SIGNOFF PASS.
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 23:24 UTC on commit 33cc892, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
 | function | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
-| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.357 | ns | ss_cold cm=0.2 temp=85 vdd=1.7 | 0.892 | 1.357 | met on the schematic | extracted preamp, srlatch, strongarm |
+| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.3567 | ns | ss_cold cm=0.2 temp=85 vdd=1.7 | 0.8917 | 1.3567 | met on the schematic | extracted preamp, srlatch, strongarm |
 | offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.8253 | mV | tt cm=0.6, sigma of 30 samples | 2.8052 | 2.8253 | met on the schematic | extracted preamp, srlatch, strongarm |
 | noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21541 | mV rms | ff_hot cm=0.2 temp=85 | 0.18237 | 0.21541 | met on the schematic | extracted preamp, strongarm |
 | wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic | extracted preamp, srlatch, strongarm |
@@ -83,7 +83,7 @@ not drawn, these benches bias the preamp from one tail unit and a poly resistor 
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-24 23:05 UTC on commit 33cc892, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, 
 <!-- results core: end -->
 
 <!-- layout core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-24 23:05 UTC on commit 33cc892, verdict SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -129,7 +129,7 @@ benches and judges every figure against the locked limits. Only a last line of `
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 <!-- record wall_time: start -->
-In the clean-clone CI run of commit 8dd6074 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1483 s on the machine of 8 cores, as printed by the command itself: about 140 s of build and unit tests, 1220 s for the macro's rows and 120 s for its three planted faults, with the drawn core's configuration (166 s of rows) running beside them. That is within the 30 minutes that CI aims at.
+In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The benches of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
 
 | Attempt | Commit | Change | make check |
 |---|---|---|---|
@@ -138,8 +138,10 @@ In the clean-clone CI run of commit 8dd6074 (`bash .ci/run` with an empty HOME, 
 | 3 | 9b1d1fd | the decision and model benches measure from 1 us in place of 2.6 us (the same decision times to 1 ps at ss_cold, tt and ff_hot) | 2501 s |
 | 4 | c90c9c2 | trtol 7 in the co-simulation benches, current windows of ten periods from 1.1 us and from 0.97 us after entry, offset bisection in eight steps read at the second edge, the build's parts side by side | 1541 s, but the function row failed at ss_cold (design failures, Co-simulation benches at trtol 7 flipped a decision) |
 | 5 | 8dd6074 | trtol 1 again; the KLU solver in the transient benches; the decision and model benches measure from 0.5 us | 1483 s |
+| 6 | 6ac68d6 | the benches of attempt 5, with documents changed | 1626 s |
+| 7 | 33cc892 | the function bench's bursts cut to what each case needs (25.2 us in place of 28.6 us, 176 decisions in place of 244; at tt, cm 0.2 the same 25 pd and ready edges as the CI run of 6ac68d6 within 1 ps, and its 171 out edges outside the cut stretches within 7 ps); the wakeup bench sleeps 1.3 us after the cold release and 0.5 us after the first wake (the same wake-up times to 0.5 ps at ss_cold, cm 0.2, and the held bias before each sleep within 10 uV); the decision bench reads ten edges (1.2435 ns at ss_cold, -40 C, cm 0.2, as before) | 1406 s |
 
-signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 8dd6074 the macro's rows took about 9,100 run-seconds: the function bench 3695 (six runs), the offset bench 1926 (60 runs), the wakeup bench 853 (six runs), the decision bench 813 (twelve runs) and the current bench 790 (three runs, which start late by the row order and end last).
+signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 33cc892 the macro's rows took about 8,900 run-seconds: the function bench 3346 (six runs), the offset bench 2164 (60 runs), the wakeup bench 842 (six runs), the current bench 802 (three runs, which start late by the row order and end last) and the decision bench 625 (twelve runs).
 <!-- record wall_time: end -->
 
 The build needs ngspice 45 (with `ngspice vlnggen`), Verilator 5, Icarus Verilog 13, Yosys with
@@ -198,33 +200,33 @@ the SR latch is mirror-symmetric, set and reset sides alike. Areas and extracted
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of its rows.
 
 <!-- benches comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 22:21 UTC on commit 8dd6074, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/comparator.toml` of 2026-12-24 23:24 UTC on commit 33cc892, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 61.1 min | 10.4 min |
-| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 13.3 min | 2.1 min |
-| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 32.1 min | 0.8 min |
-| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 2.4 min | 0.6 min |
-| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 14.3 min | 2.6 min |
-| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 3.8 min | 1.4 min |
-| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 13.2 min | 4.6 min |
-| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 1.2 min | 0.3 min |
+| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 55.4 min | 9.6 min |
+| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 10.2 min | 1.4 min |
+| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 36.0 min | 0.8 min |
+| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 4.3 min | 0.8 min |
+| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 14.1 min | 3.0 min |
+| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 4.4 min | 1.5 min |
+| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 13.4 min | 4.7 min |
+| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 1.1 min | 0.3 min |
 | preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.4 min | 0.1 min |
 | restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.1 min | 0.0 min |
 | hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.8 min | 0.3 min |
-| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 3.9 min | 1.3 min |
-| logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.3 min | 0.3 min |
-| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.7 min | 2.7 min |
+| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 3.4 min | 1.2 min |
+| logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.4 min | 0.4 min |
+| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.5 min | 2.5 min |
 <!-- benches comparator: end -->
 
 <!-- benches core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 22:02 UTC on commit 8dd6074, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/core.toml` of 2026-12-24 23:05 UTC on commit 33cc892, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.6 min | 0.1 min |
-| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 17.0 min | 2.3 min |
+| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.5 min | 0.1 min |
+| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 16.2 min | 2.2 min |
 | srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 2.1 min | 0.6 min |
 <!-- benches core: end -->
 

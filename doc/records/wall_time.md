@@ -1,4 +1,4 @@
-In the clean-clone CI run of commit 8dd6074 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1483 s on the machine of 8 cores, as printed by the command itself: about 140 s of build and unit tests, 1220 s for the macro's rows and 120 s for its three planted faults, with the drawn core's configuration (166 s of rows) running beside them. That is within the 30 minutes that CI aims at.
+In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The benches of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
 
 | Attempt | Commit | Change | make check |
 |---|---|---|---|
@@ -7,5 +7,7 @@ In the clean-clone CI run of commit 8dd6074 (`bash .ci/run` with an empty HOME, 
 | 3 | 9b1d1fd | the decision and model benches measure from 1 us in place of 2.6 us (the same decision times to 1 ps at ss_cold, tt and ff_hot) | 2501 s |
 | 4 | c90c9c2 | trtol 7 in the co-simulation benches, current windows of ten periods from 1.1 us and from 0.97 us after entry, offset bisection in eight steps read at the second edge, the build's parts side by side | 1541 s, but the function row failed at ss_cold (design failures, Co-simulation benches at trtol 7 flipped a decision) |
 | 5 | 8dd6074 | trtol 1 again; the KLU solver in the transient benches; the decision and model benches measure from 0.5 us | 1483 s |
+| 6 | 6ac68d6 | the benches of attempt 5, with documents changed | 1626 s |
+| 7 | 33cc892 | the function bench's bursts cut to what each case needs (25.2 us in place of 28.6 us, 176 decisions in place of 244; at tt, cm 0.2 the same 25 pd and ready edges as the CI run of 6ac68d6 within 1 ps, and its 171 out edges outside the cut stretches within 7 ps); the wakeup bench sleeps 1.3 us after the cold release and 0.5 us after the first wake (the same wake-up times to 0.5 ps at ss_cold, cm 0.2, and the held bias before each sleep within 10 uV); the decision bench reads ten edges (1.2435 ns at ss_cold, -40 C, cm 0.2, as before) | 1406 s |
 
-signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 8dd6074 the macro's rows took about 9,100 run-seconds: the function bench 3695 (six runs), the offset bench 1926 (60 runs), the wakeup bench 853 (six runs), the decision bench 813 (twelve runs) and the current bench 790 (three runs, which start late by the row order and end last).
+signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 33cc892 the macro's rows took about 8,900 run-seconds: the function bench 3346 (six runs), the offset bench 2164 (60 runs), the wakeup bench 842 (six runs), the current bench 802 (three runs, which start late by the row order and end last) and the decision bench 625 (twelve runs).
