@@ -54,7 +54,7 @@ Cknown known clk 20f
 * Power-down: 10 periods from 0.97 us after entry. The current still falls then, as the sleeping
 * nodes discharge: in the same scratch run at ss_cold it read 2.56 nA over 0.97 to 1.47 us after
 * entry and 1.86 nA over the next 0.5 us, and the CI run of 9b1d1fd 1.43 nA from 1.97 us after it.
-* So the figure reads above the settled current, never below it.
+* So the figure reads above the settled current.
 Vreset_a reset_a 0 pwl(0 1 1099n 1 1100n 0 1601n 0 1602n 1)
 Vreset_p reset_p 0 pwl(0 1 2599n 1 2600n 0)
 .model integrator_reset sw vt=0.5 vh=0.1 ron=1 roff=1e15

@@ -129,7 +129,7 @@ benches and judges every figure against the locked limits. Only a last line of `
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 <!-- record wall_time: start -->
-In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The benches of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
+In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The same benches took 1486 s in the CI run of fa18448, which changed only documents and comments, and those of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
 
 | Attempt | Commit | Change | make check |
 |---|---|---|---|
@@ -258,6 +258,8 @@ The function, wakeup, coldstart, current, decision and offset benches use ngspic
 | function | all six | the same sequence, largest shift 1.8 ps | 0 errors in both |
 | wakeup | all six | the same sequence, largest shift 0.0 ps | the same to the printed digit (74.932 to 75.301 ns) |
 | coldstart | all three, both start points | the same sequence, largest shift 0.0 ps | the same to the printed digit |
+
+In scratch runs of the CI decks of 9b1d1fd at tt (`ngspice -b` on one thread each, four runs sharing the cores, 2026-12-24), KLU took 431 s against 455 s for a function run and 508 s against 576 s for a current run of the 6.5 us deck of that commit.
 
 The only difference is in the bench's capture flops, in the function and coldstart runs at tt and ff_hot and in every wakeup run: under KLU their operating point holds a 1, which they drop at the first falling clock edge (25.4 to 25.5 ns), before ready can rise; every later edge of theirs is within 2.9 ps. The decision bench's twelve figures agree to 0.5 ps (now read at edges 10 to 26 against 20 to 36 before), and the offset sigma is 2.825 mV against 2.823 mV, with the bisection's resolution changed from 0.04 to 0.16 mV in the same commit. The model bench, which now measures from the edge at 0.55 us, fitted t0 = 0.9205 ns and tau = 12.09 ps at tt against 0.9230 ns and 12.91 ps (the spread of its decision times from 10 to 100 mV is 27.9 ps against 29.7 ps), and its rows moved from 1.107 to 1.106 ns (model_tdec_1mv) and from 11.03 to 11.13 % (model_agreement).
 

@@ -1,4 +1,4 @@
-In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The benches of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
+In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The same benches took 1486 s in the CI run of fa18448, which changed only documents and comments, and those of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
 
 | Attempt | Commit | Change | make check |
 |---|---|---|---|
