@@ -48,8 +48,8 @@ Rknown known 0 {vdd/2n}
 Cknown known clk 20f
 
 * charge integrators, held at zero until their window opens
-* Active: 10 periods from 1.1 us, four cycles after ready. In a scratch run at ss_cold (the slowest
-* cold start) on 83e70f3, a window from 1.0 us read 48.453 uA against 48.441 uA over 2.5 to 3.5 us
+* Active: 10 periods from 1.1 us, four cycles after ready. In a scratch run of a draft of this deck
+* at ss_cold (the slowest cold start), on 83e70f3 with local changes, a window from 1.0 us read 48.453 uA against 48.441 uA over 2.5 to 3.5 us
 * in the CI run of 9b1d1fd.
 * Power-down: 10 periods from 0.97 us after entry. The current still falls then, as the sleeping
 * nodes discharge: in the same scratch run at ss_cold it read 2.56 nA over 0.97 to 1.47 us after

@@ -47,8 +47,8 @@ let high_level = 0.8*v(vdrv)[0]
 let low_level = 0.2*v(vdrv)[0]
 
 * decisions at the edges from 0.5 us, once the bias has settled from its cold start (about 0.3 us):
-* in a scratch run at ss_cold, -40 C, cm 0.2 on 5d30ac9, edges 6 to 19 decided within 5 ps of
-* edges 20 to 36. Ten edges, five of each sign: they repeat to a few ps.
+* in a scratch run at ss_cold, -40 C, cm 0.2 on 5d30ac9 with local changes (this deck from edge 6),
+* edges 6 to 19 decided within 5 ps of edges 20 to 36. Ten edges, five of each sign: they repeat to a few ps.
 let first = 10
 let last = 19
 let worst = 0

@@ -50,7 +50,7 @@ echo "bias_ua = $&bias_ua"
 * the first to follow a decision, is read from the flop after the falling edge at 100 ns. Read at
 * the second edge and at the third, both in ten steps, eight samples at tt, cm 0.2 gave the same
 * offsets to the last digit (the third in the CI run of 9b1d1fd, the second in a scratch run on
-* 83e70f3). The bounds live in shell variables, because every transient opens a new plot.
+* 83e70f3 with this reading as a local change). The bounds live in shell variables, because every transient opens a new plot.
 set low = -20e-3
 set high = 20e-3
 repeat 8

@@ -108,8 +108,8 @@ schematic. The noise is an estimate from .noise of the preamplifier over its ban
 latch's noise referred back through the preamplifier's gain, because ngspice has no periodic noise
 analysis. The model row compares the model with the extracted core. The power-down current is the
 charge drawn over ten clock periods from 0.97 us after entry, when the sleeping nodes are still
-discharging, so it reads above the settled current (at ss_cold, 2.56 nA there against 1.43 nA
-from 1.97 us after entry; the current bench's comments name the runs).
+discharging, so it reads above the settled current: at ss_cold, 2.56 nA there in a scratch run on
+83e70f3 with local changes, against 1.43 nA from 1.97 us after entry in the CI run of 9b1d1fd.
 
 .. results comparator: start
 

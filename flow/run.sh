@@ -12,8 +12,8 @@ export PDK_ROOT
 
 # abc in the flow's synthesis can hang when TMPDIR points elsewhere
 export TMPDIR=/tmp
-# The flow's own make runs its steps one at a time: a parallel make above this script must not
-# hand it jobserver slots, under which it looks for a floorplan file before it is written.
+# The flow's own make runs its steps one at a time. Under the jobserver of a parallel make above
+# this script it stopped with no rule for its floorplan's .sdc, so the make flags are cleared.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
 # Fresh run
