@@ -12,8 +12,8 @@ Xbias sup 0 bias_pd vbp_gen bias
 Xhold sup 0 vbp_gen vbp_held hold hold
 Xsrc zero cm inp inn input_source
 Vzero zero 0 0
-Xpre sup 0 inp inn vbp_held amp_pd amp_p amp_n preamp
-Xarm sup 0 0 amp_p amp_n arm_p arm_n strongarm
+Xpre sup 0 inp inn vbp_held amp_pd eq amp_p amp_n preamp
+Xarm sup 0 0 amp_p amp_n arm_p arm_n eq strongarm
 Cw_held vbp_held 0 15f
 Cw_amp_p amp_p 0 4f
 Cw_amp_n amp_n 0 4f

@@ -26,12 +26,12 @@ Xin vin cm inp inn input_source
 Vamp vdd_amp 0 {vdd}
 Xbias vdd_amp 0 vbp bench_bias
 Xamp_pd_drv vlogic 0 low_src amp_pd logic_driver
-Xpre vdd_amp 0 inp inn vbp amp_pd amp_p amp_n preamp
+Xpre vdd_amp 0 inp inn vbp amp_pd eq amp_p amp_n preamp
 Cw_amp_p amp_p 0 4f
 Cw_amp_n amp_n 0 4f
 
 * StrongARM, SR latch and the ADC's flop, clocked on the falling edge
-Xarm vdd_latch 0 clk amp_p amp_n arm_p arm_n strongarm
+Xarm vdd_latch 0 clk amp_p amp_n arm_p arm_n eq strongarm
 Xsr vdd_latch 0 arm_p arm_n pd ready out srlatch
 Xcapture vflop 0 clk_b out qout capture
 .ic v(xsr.q)=0 v(xsr.q_b)={vdd}

@@ -12,8 +12,8 @@ Xbias vdd_bias vss bias_pd vbp_gen bias
 Xhold vdd_bias vss vbp_gen vbp_held hold hold
 
 * signal path
-Xpre vdd_amp vss inp inn vbp_held amp_pd amp_p amp_n preamp
-Xarm vdd_latch vss clk_latch amp_p amp_n arm_p arm_n strongarm
+Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
+Xarm vdd_latch vss clk_latch amp_p amp_n arm_p arm_n eq strongarm
 Xsr vdd_latch vss arm_p arm_n pd ready out srlatch
 
 * estimated wire loads between blocks
@@ -22,6 +22,7 @@ Cw_amp_p amp_p vss 4f
 Cw_amp_n amp_n vss 4f
 Cw_arm_p arm_p vss 3f
 Cw_arm_n arm_n vss 3f
+Cw_eq eq vss 4f
 Cw_latch clk_latch vss 8f
 Cw_ready ready vss 6f
 .ends core

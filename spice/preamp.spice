@@ -1,5 +1,5 @@
 * Preamplifier: PMOS-input pair, diode and cross-coupled NMOS loads, bleed sinks, follower outputs
-.subckt preamp vdd vss inp inn vbp amp_pd outp outn
+.subckt preamp vdd vss inp inn vbp amp_pd eq outp outn
 
 * tail
 XMt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; bias unit, 6 x 5 uA with the bleed's unit and the followers' halves making 40 uA
@@ -52,4 +52,9 @@ XMwp outp amp_pd shift_p vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58
 XMwn outn amp_pd shift_n vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfp vss load_p outp outp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfn vss load_n outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* equaliser across the inner nodes, closed by the StrongARM's decision until its precharge
+* About 1 kOhm on at the load nodes' 0.3 to 0.5 V: under 0.2 ns with their 100 fF, against about
+* 20 ns closed, and 30 mV left at full steering. Kept at minimum length to keep its charge small.
+XMeq load_p eq load_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends preamp

@@ -1,5 +1,5 @@
 * StrongARM latch with NMOS input pair, precharged high while clk is low
-.subckt strongarm vdd vss clk inp inn outp outn
+.subckt strongarm vdd vss clk inp inn outp outn eq
 
 * clocked tail, two halves sharing their drain
 XMtail1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
@@ -23,4 +23,14 @@ XMrp outp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XMrn outn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrxp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* equaliser drive, NAND of the outputs: high from the decision until the precharge
+* Each output sees one lower and one upper device of the split nfet stack, so both carry the same
+* load. The pfets are hvt because they hold vdd across them through every sleep.
+XMen1 eq outp en1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XMen2 en1 outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMen3 eq outn en2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+XMen4 en2 outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+XMep1 eq outp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMep2 eq outn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends strongarm
