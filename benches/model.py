@@ -18,13 +18,19 @@ V0_MV = 1.0
 SEED = 1
 
 # One cold start at 1 mV alternating in sign, as in the decision bench, then four edges a size.
-# The sizes rise, so no decision follows a larger input than its own. The first measured edge is at
-# 0.55 us, after the bias has settled, as in the decision bench.
+# The sizes rise first, so none of those decisions follows a larger input than its own. The first
+# measured edge is at 0.55 us, after the bias has settled, as in the decision bench.
 SIZES_MV = (1.0, 3.0, 10.0, 30.0, 100.0)
 FIRST_EDGE = 11
 EDGES_PER_SIZE = 4
 FIT_SIZES_MV = (10.0, 100.0)
 COMPARED_MV = 1.0
+
+# Then the sizes fall: each large input is followed by 1 mV of the other sign, as a SAR's residues
+# are after a major code transition. A core that remembers its last input decides these 1 mV
+# inputs later (or wrongly), and the comparison at 1 mV takes the worst of both kinds. The signs
+# still alternate at every edge, so out moves at each decision and its time can be read.
+FALLING_MV = (100.0, -1.0, 1.0, -100.0, 1.0, -1.0, 400.0, -1.0, 1.0, -400.0, 1.0)
 
 OFFSET_FILE = ROOT / "model" / "offset.params"
 MODEL_SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "comparator_model.sv",
@@ -34,14 +40,23 @@ MODEL_SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "comparator_mod
 # stimulus
 
 def schedule():
-    """Signed input in mV at every rising edge from the first, positive at odd edges."""
-    last = FIRST_EDGE + EDGES_PER_SIZE * len(SIZES_MV) - 1
+    """Signed input in mV at every rising edge from the first: rising sizes, positive at odd edges,
+    then the falling pairs."""
+    rising_last = FIRST_EDGE + EDGES_PER_SIZE * len(SIZES_MV) - 1
     inputs = {}
-    for edge in range(1, last + 1):
+    for edge in range(1, rising_last + 1):
         group = max(0, (edge - FIRST_EDGE) // EDGES_PER_SIZE)
         sign = 1 if edge % 2 else -1
         inputs[edge] = sign * SIZES_MV[group]
+    for number, value in enumerate(FALLING_MV):
+        inputs[rising_last + 1 + number] = value
     return inputs
+
+
+def recovering(inputs, edge):
+    """True for a decision right after an input of the other sign at least ten times its size."""
+    previous, value = inputs.get(edge - 1), inputs[edge]
+    return previous is not None and previous * value < 0 and abs(previous) >= 10 * abs(value)
 
 
 def input_pwl(inputs):
@@ -140,7 +155,8 @@ def core_decisions(wave, inputs):
         captured = sample(time, qout, nominal + 49e-9)
         if (captured > 0.8 * vdd) != (value > 0) or 0.2 * vdd < captured < 0.8 * vdd:
             raise BadInput(f"the flop captured {captured:.3f} V after the edge at {nominal * 1e9:.0f} ns ({value:+g} mV)")
-        rows.append({"edge": edge, "input_mv": value, "tdec": moves[0] - clock[0]})
+        rows.append({"edge": edge, "input_mv": value, "tdec": moves[0] - clock[0],
+                     "recovering": recovering(inputs, edge)})
     return rows
 
 
@@ -248,7 +264,11 @@ def main():
     noise_mv = read_figure(noise_text, "noise_mv")
     finish(core, directory / "model_core.log", "the core transient")
     rows = core_decisions(read_raw(directory / "model_core.raw"), inputs)
-    core_times = worst_by_size(rows)
+    core_times = worst_by_size([row for row in rows if not row["recovering"]])
+    after_large = worst_by_size([row for row in rows if row["recovering"]])
+    if set(after_large) != {COMPARED_MV} or set(after_large[COMPARED_MV]) != {1, -1}:
+        raise BadInput("the falling sizes gave no 1 mV decision of each sign after a large input")
+    compared = {sign: max(core_times[COMPARED_MV][sign], after_large[COMPARED_MV][sign]) for sign in (1, -1)}
 
     # fit and parameter files
     small, large = FIT_SIZES_MV
@@ -279,9 +299,13 @@ def main():
     print(f"t0_ns = {t0 * 1e9:.4f}")
     print(f"tau_ps = {tau * 1e12:.2f}")
     print(f"noise_mv = {noise_mv:.4f}")
-    print(f"core_tdec_1mv = {max(core_times[COMPARED_MV].values()) * 1e9:.4f}")
+    steady_1mv = max(core_times[COMPARED_MV].values())
+    after_large_1mv = max(after_large[COMPARED_MV].values())
+    print(f"core_tdec_1mv = {max(compared.values()) * 1e9:.4f}")
+    print(f"core_tdec_1mv_after_large = {after_large_1mv * 1e9:.4f}")
+    print(f"memory_ps = {(after_large_1mv - steady_1mv) * 1e12:.2f}")
     print(f"model_tdec_1mv = {max(model_times[COMPARED_MV].values()) * 1e9:.4f}")
-    print(f"tdec_error_pct = {error_pct(core_times[COMPARED_MV], model_times[COMPARED_MV]):.3f}")
+    print(f"tdec_error_pct = {error_pct(compared, model_times[COMPARED_MV]):.3f}")
     return 0
 
 

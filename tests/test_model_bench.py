@@ -54,9 +54,20 @@ class Schedule(unittest.TestCase):
         self.assertEqual(inputs[1], 1.0)
         self.assertEqual(inputs[2], -1.0)
         self.assertEqual(inputs[model.FIRST_EDGE], 1.0)
-        last = max(inputs)
-        self.assertEqual(inputs[last], -100.0)
-        self.assertEqual(last - model.FIRST_EDGE + 1, model.EDGES_PER_SIZE * len(model.SIZES_MV))
+        rising_last = model.FIRST_EDGE + model.EDGES_PER_SIZE * len(model.SIZES_MV) - 1
+        self.assertEqual(inputs[rising_last], -100.0)
+        self.assertEqual(inputs[rising_last + 1], model.FALLING_MV[0])
+        self.assertEqual(max(inputs) - rising_last, len(model.FALLING_MV))
+
+    def test_recovering_edges(self):
+        inputs = model.schedule()
+        flagged = [edge for edge in sorted(inputs) if model.recovering(inputs, edge)]
+        self.assertEqual([inputs[edge] for edge in flagged], [-1.0, 1.0, -1.0, 1.0])
+        self.assertEqual([inputs[edge - 1] for edge in flagged], [100.0, -100.0, 400.0, -400.0])
+        self.assertFalse(model.recovering({1: 1.0, 2: -1.0}, 2))
+        self.assertFalse(model.recovering({1: 100.0, 2: 1.0}, 2))
+        self.assertFalse(model.recovering({1: 5.0, 2: -1.0}, 2))
+        self.assertFalse(model.recovering({2: -1.0}, 2))
 
     def test_pwl_reaches_each_value_before_its_edge(self):
         inputs = model.schedule()
@@ -79,6 +90,8 @@ class CoreDecisions(unittest.TestCase):
         self.assertAlmostEqual(table[1.0][1], 1.3e-9, delta=5e-12)
         self.assertAlmostEqual(table[1.0][-1], 1.1e-9, delta=5e-12)
         self.assertAlmostEqual(table[100.0][-1], 1.0e-9, delta=5e-12)
+        flagged = [row["edge"] for row in rows if row["recovering"]]
+        self.assertEqual(flagged, [edge for edge in sorted(inputs) if model.recovering(inputs, edge)])
 
     def test_worst_in_both_orders(self):
         first = [{"input_mv": 3.0, "tdec": 2e-9}, {"input_mv": 3.0, "tdec": 1e-9}]
