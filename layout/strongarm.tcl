@@ -8,11 +8,15 @@ proc device {type w l pads} {
     dict set p l $l
     dict set p nf 1
     dict set p guard 0
-    if {$pads eq "top"} {dict set p botc 0} else {dict set p topc 0}
+    switch $pads {
+        top {dict set p botc 0}
+        bottom {dict set p topc 0}
+        none {dict set p topc 0; dict set p botc 0}
+    }
     set cell [magic::gencell_makecell sky130::$type {*}$p]
     load $cell
     select top cell
-    select area nmos,nmoslvt,pmos
+    select area nmos,nmoslvt,pmos,pmoshvt
     # select bbox answers in internal units of 5 nm
     lassign [select bbox] x1 y1 x2 y2
     set ::centre($cell) [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
@@ -84,6 +88,15 @@ proc ring {x1 y1 x2 y2 tap contact well metal} {
     }
 }
 
+# poly contact brought up to metal1
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
+}
+
 proc pin {name layer x1 y1 x2 y2 {index 0}} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -102,6 +115,12 @@ proc draw {} {
     set y_outn 12.7
     set y_pmos 14.4
     set y_pre 14.9
+    set y_eqp 16.8
+    set y_outp_eq 17.4
+    set y_outn_eq 17.88
+    set y_eqn 18.5
+    set y_rail 19.22
+    set y_edge 19.84
     set ring_x 4.05
     set ring_n 12.0
     set ring_p 12.7
@@ -112,6 +131,8 @@ proc draw {} {
     set nmos [device sky130_fd_pr__nfet_01v8 2 0.15 top]
     set pmos [device sky130_fd_pr__pfet_01v8 2 0.15 bottom]
     set pre [device sky130_fd_pr__pfet_01v8 1 0.15 top]
+    set eq_p [device sky130_fd_pr__pfet_01v8_hvt 0.42 0.15 none]
+    set eq_n [device sky130_fd_pr__nfet_01v8 0.42 0.15 none]
 
     # The two tail halves share their drain diffusion at x = 0.
     place XMtail1 $tail -0.22 $y_tail
@@ -134,6 +155,15 @@ proc draw {} {
     place XMrn $pre 1.62 $y_pre
     place XMrxp $pre -2.62 $y_pre
     place XMrxn $pre 2.62 $y_pre
+
+    # Equaliser NAND above the n-well ring: its pfets share the drain eq, and its nfets form two
+    # series stacks that meet on eq, each output gating one upper and one lower nfet.
+    place XMep1 $eq_p -0.22 $y_eqp
+    place XMep2 $eq_p 0.22 $y_eqp
+    place XMen2 $eq_n -0.66 $y_eqn
+    place XMen1 $eq_n -0.22 $y_eqn
+    place XMen3 $eq_n 0.22 $y_eqn
+    place XMen4 $eq_n 0.66 $y_eqn
 
     # guard rings; their inner edges stay on local interconnect so that metal1 can cross
     ring -$ring_x 0 $ring_x $ring_n psd psc psub {b l r}
@@ -232,6 +262,46 @@ proc draw {} {
     via1 0 $y_clk h v
     via2 0 $y_clk
 
+    # NAND: well joined to the ring's, p-tap rail on top fed with vss from the p-tap ring
+    rect nwell -0.9 16.2 0.9 17.25
+    rect psd -3.9 [expr {$y_rail - 0.21}] 3.9 [expr {$y_rail + 0.21}]
+    rect li -3.855 [expr {$y_rail - 0.085}] 3.855 [expr {$y_rail + 0.085}]
+    rect psc -3.775 [expr {$y_rail - 0.085}] 3.775 [expr {$y_rail + 0.085}]
+    rect mcon -3.775 [expr {$y_rail - 0.085}] 3.775 [expr {$y_rail + 0.085}]
+    rect m1 -4.165 [expr {$y_rail - 0.25}] 4.165 [expr {$y_rail + 0.25}]
+    foreach s {-1 1} {
+        via1 [expr {$s * $ring_x}] 11.5
+        rect m2 [expr {$s * ($ring_x - 0.13)}] 11.34 [expr {$s * ($ring_x + 0.13)}] [expr {$y_rail + 0.16}]
+        via1 [expr {$s * $ring_x}] $y_rail
+    }
+
+    # NAND sources to the rails, eq from both drains up to the top edge
+    foreach s {-1 1} {
+        rect m1 [expr {$s * 0.325}] $ring_top [expr {$s * 0.555}] $y_eqp
+        rect m1 [expr {$s * 0.765}] $y_eqn [expr {$s * 0.995}] $y_rail
+    }
+    via1 0 $y_eqp
+    via1 0 $y_eqn
+    rect m2 -0.13 [expr {$y_eqp - 0.16}] 0.13 $y_edge
+
+    # NAND gates: outp on the left pfet and the right lower nfet, outn on their mirror images
+    foreach x {-0.22 0.22} {
+        rect poly [expr {$x - 0.075}] [expr {$y_eqp + 0.25}] [expr {$x + 0.075}] [expr {$y_eqn - 0.25}]
+    }
+    foreach x {-0.66 0.66} {
+        rect poly [expr {$x - 0.075}] [expr {$y_outp_eq - 0.165}] [expr {$x + 0.075}] [expr {$y_eqn - 0.25}]
+    }
+    gate_contact -0.22 $y_outp_eq
+    gate_contact 0.66 $y_outp_eq
+    gate_contact 0.22 $y_outn_eq
+    gate_contact -0.66 $y_outn_eq
+    rect m1 -1.26 [expr {$y_outp_eq - 0.13}] 0.805 [expr {$y_outp_eq + 0.13}]
+    rect m1 -0.805 [expr {$y_outn_eq - 0.13}] 1.26 [expr {$y_outn_eq + 0.13}]
+    rect m2 -1.23 [expr {$y_pmos + 0.46}] -0.97 [expr {$y_outp_eq + 0.16}]
+    rect m2 0.97 [expr {$y_pmos + 0.46}] 1.23 [expr {$y_outn_eq + 0.16}]
+    via1 -1.1 $y_outp_eq h v
+    via1 1.1 $y_outn_eq h v
+
     # labels
     pin vdd metal1 -1 [expr {$ring_top - 0.115}] 1 [expr {$ring_top + 0.115}] 1
     pin vss metal1 -1 -0.115 1 0.115 2
@@ -240,6 +310,7 @@ proc draw {} {
     pin inn metal3 0.5 -0.4 0.8 -0.1 5
     pin outp metal2 -1.23 10.8 -0.97 11.8 6
     pin outn metal2 0.97 10.8 1.23 11.8 7
+    pin eq metal2 -0.13 [expr {$y_edge - 0.3}] 0.13 $y_edge 8
     pin xp metal2 -0.3 [expr {$y_xp - 0.13}] 0.3 [expr {$y_xp + 0.13}]
     pin xn metal2 -0.3 [expr {$y_xn - 0.13}] 0.3 [expr {$y_xn + 0.13}]
 }
