@@ -86,7 +86,7 @@ set n_via -0.2
 set p_via 3.6
 for {set k 1} {$k <= 6} {incr k} { set t$k [expr {0.5 + 0.48 * ($k - 1)}] }
 set x_left -7.0
-set x_right 5.9
+set x_right 7.0
 set vss_bot -3.0
 set vss_top -2.4
 set vdd_bot 6.3
@@ -203,7 +203,15 @@ track $t2 $b2 [expr {-$b2}]
 via1 [expr {$p + 0.22}] $t3
 gate_contact $b3 $t3
 gate_contact [expr {-$b3}] $t3
-track $t3 [expr {$p + 0.22}] [expr {-$b3}]
+track $t3 [expr {$p + 0.22}] [expr {-$p - 0.22}]
+
+# The pd inverter's wiring is mirrored at the right end without devices, with pd_b on its drain
+# strap and vss on its gate pad, so that outp, reset and reset_b see what outn, set and set_b see.
+drain [expr {-$p - 0.22}]
+via1 [expr {-$p - 0.22}] $t3
+rect metal1 [expr {-$p - 0.2}] [expr {$t1 - 0.13}] [expr {-$p + 0.2}] [expr {$t1 + 0.13}]
+rect metal1 [expr {-$p + 0.105}] $vss_top [expr {-$p + 0.335}] [expr {$t1 + 0.13}]
+to_vdd [expr {-$p + 0.22}] 0.84
 
 # set_b and reset_b to the latch
 foreach s {1 -1} {

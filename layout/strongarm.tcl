@@ -178,20 +178,25 @@ proc draw {} {
     via2 0 0.42
     rect m3 -0.15 -0.4 0.15 15.885
 
-    # tail sources out to the ring, tail drain up to the three tail diffusions of the pair
+    # Tail sources out to the ring on one vss line, which screens the pair's gate straps from the
+    # tail strap below it. The tail strap rises to the pair at x = 0, crossing both gate straps
+    # alike, and at x = 2.6, clear of the inp straps.
     foreach s {-1 1} {
         rect m1 [expr {$s * 0.325}] 3.0 [expr {$s * 0.555}] 3.415
         rect m1 [expr {$s * 0.325}] 3.185 [expr {$s * $ring_x}] 3.415
     }
-    rect m1 -0.115 3.0 0.115 3.75
-    via1 0 3.75 v h
-    rect m2 -2.27 3.62 2.27 3.88
-    foreach x {-2.14 0 2.14} {
-        via1 $x 5.1
-        rect m2 [expr {$x - 0.13}] 3.62 [expr {$x + 0.13}] 5.26
+    via1 0 2.6 v h
+    rect m2 -2.73 2.47 2.73 2.73
+    rect m2 -0.13 2.47 0.13 5.26
+    foreach s {-1 1} {
+        via1 [expr {$s * 2.14}] 5.1
+        rect m2 [expr {$s * 2.01}] 4.94 [expr {$s * 2.73}] 5.26
+        rect m2 [expr {$s * 2.47}] 2.47 [expr {$s * 2.73}] 5.26
     }
+    via1 0 5.1
 
-    # pair gates: inn joins the inner fingers at pad height, inp the outer ones below it
+    # Pair gates: inn joins the inner fingers at pad height, inp the outer ones below it. The inn
+    # strap runs on past its pads to come near the length of the inp strap.
     rect m1 -0.81 4.51 0.81 4.74
     rect m1 -1.975 4.10 1.975 4.33
     foreach s {-1 1} {
@@ -201,6 +206,14 @@ proc draw {} {
     via2 -0.65 4.215
     via1 0.65 4.625 h v
     via2 0.65 4.625
+
+    # The inp strap is the longer and runs nearer the vss line, so inn gets a metal2 plate over the
+    # ring's bottom strap, away from the tail and clk. Its length was set from the core's systematic
+    # offset, which moves by about 0.75 mV a fF of load difference between inp and inn, because the
+    # pair's own gate charge kicks both inputs at every clock edge. The plate leaves inn 0.08 fF
+    # lighter, which offsets its stronger coupling to the pair's drains at pad height.
+    via2 0.65 -0.12
+    rect m2 0.51 -0.33 2.3 0.17
     rect m3 -0.8 -0.4 -0.5 4.79
     rect m3 0.5 -0.4 0.8 4.79
 
@@ -297,8 +310,9 @@ proc draw {} {
     gate_contact -0.66 $y_outn_eq
     rect m1 -1.26 [expr {$y_outp_eq - 0.13}] 0.805 [expr {$y_outp_eq + 0.13}]
     rect m1 -0.805 [expr {$y_outn_eq - 0.13}] 1.26 [expr {$y_outn_eq + 0.13}]
-    rect m2 -1.23 [expr {$y_pmos + 0.46}] -0.97 [expr {$y_outp_eq + 0.16}]
-    rect m2 0.97 [expr {$y_pmos + 0.46}] 1.23 [expr {$y_outn_eq + 0.16}]
+    foreach s {-1 1} {
+        rect m2 [expr {$s * 1.23}] [expr {$y_pmos + 0.46}] [expr {$s * 0.97}] [expr {$y_outn_eq + 0.16}]
+    }
     via1 -1.1 $y_outp_eq h v
     via1 1.1 $y_outn_eq h v
 

@@ -27,6 +27,9 @@ XMrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * equaliser drive, NAND of the outputs: high from the decision until the precharge
 * Each output sees one lower and one upper device of the split nfet stack, so both carry the same
 * load. The pfets are hvt because they hold vdd across them through every sleep.
+* Minimum widths: eq carries about 7 fF (the preamp's equaliser gate, the 4 fF wire, these drains)
+* and still rises within 0.25 ns of the decision and falls within 0.35 ns of the falling clock edge.
+* Three gates on each output add about 7% to the latch's decision time.
 XMen1 eq outp en1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XMen2 en1 outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XMen3 eq outn en2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
