@@ -53,6 +53,31 @@ proc device {name model x y params} {
     select clear
 }
 
+# A device with its gate contact at one end only is placed by the centre of its gate.
+proc device_by_gate {name model x y params} {
+    set p [sky130::${model}_defaults]
+    foreach {key value} $params {
+        dict set p $key $value
+    }
+    dict set p guard 0
+    set cell [magic::gencell_makecell sky130::$model {*}$p]
+    load $cell
+    select top cell
+    select area nmos
+    # select bbox answers in internal units of 5 nm
+    lassign [select bbox] x1 y1 x2 y2
+    load preamp
+    getcell $cell child 0 0 parent [format %.3fum [expr {$x - ($x1 + $x2) / 400.0}]] \
+        [format %.3fum [expr {$y - ($y1 + $y2) / 400.0}]]
+    identify $name
+    select clear
+}
+
+proc via3 {x y} {
+    box_um [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
 # Tap strip on a centre line (kind n or p), with licon, mcon and metal1 along it.
 # The contacts stop 0.3 um short of the ends so that the cuts of a ring's corners keep apart.
 proc tap {kind x1 y1 x2 y2} {
@@ -83,8 +108,10 @@ set y2 -29.2
 set yl1 -39.4
 set yl2 -44.8
 set yb -49.5
+set ye -52.9
+set yr -54.6
 set top [expr {$yt + 3.3}]
-set bottom [expr {$yb - 2.3}]
+set bottom [expr {$yr - 0.3}]
 
 # Source and drain strips of a nf=1 device sit at +-0.645 um (l = 1), +-1.145 um (l = 2)
 # or +-0.22 um (l = 0.15) from its centre. Every transistor has its drain on the left, except
@@ -120,14 +147,15 @@ foreach {name x} $tail_units {
 }
 
 # vbp to the tail gates, passing under the dummy at 7 to reach MSN
+# vbp rises to the top edge left of the tail bus, so that it crosses only vdd.
 rect m1 -9.13 [expr {$yt - 2.435}] 5.48 [expr {$yt - 2.205}]
 rect m1 -9.13 [expr {$yt - 2.435}] -8.87 [expr {$yt - 1.205}]
 rect m1 5.22 [expr {$yt - 3.115}] 5.48 [expr {$yt - 2.205}]
 rect m1 5.22 [expr {$yt - 3.115}] 9.13 [expr {$yt - 2.885}]
 rect m1 8.87 [expr {$yt - 3.115}] 9.13 [expr {$yt - 1.205}]
-via1 -6 [expr {$yt - 2.32}]
-via2 -6 [expr {$yt - 2.32}]
-vwire m3 -6 [expr {$yt - 2.32}] $top
+via1 -8.2 [expr {$yt - 2.32}]
+via2 -8.2 [expr {$yt - 2.32}]
+vwire m3 -8.2 [expr {$yt - 2.32}] $top
 
 # Supply rail and well tap
 tap n -12.0 [expr {$yt + 3.0}] 12.0 [expr {$yt + 3.0}]
@@ -139,9 +167,10 @@ hwire m2 [expr {$yp + 1.0}] -3.16 -0.84
 foreach x {-2.96 -2.0 -1.04} {
     via1 $x [expr {$yp + 1.0}]
 }
-via2 -2 [expr {$yp + 1.0}]
-via2 -2 [expr {$yt + 1.2}]
-vwire m3 -2 [expr {$yp + 1.0}] [expr {$yt + 1.2}]
+# The tail drop keeps near the axis, clear of inp.
+via2 -1.0 [expr {$yp + 1.0}]
+via2 -1.0 [expr {$yt + 1.2}]
+vwire m3 -1.0 [expr {$yp + 1.0}] [expr {$yt + 1.2}]
 hwire m2 [expr {$yp - 1.0}] -2.68 0.2
 foreach x {-2.48 -1.52} {
     via1 $x [expr {$yp - 1.0}]
@@ -164,13 +193,20 @@ vwire m2 0.355 [expr {$yp + 0.5}] [expr {$yt - 1.2}]
 hwire m2 [expr {$yp + 0.5}] 0.155 1.89
 via1 1.76 [expr {$yp + 0.5}]
 via1 2.24 [expr {$yp - 0.5}]
-hwire m2 [expr {$yp - 0.5}] 2.11 7.8
-via2 7.6 [expr {$yp - 0.5}]
+via2 2.24 [expr {$yp - 0.5}]
+via3 2.24 [expr {$yp - 0.5}]
+rect m3 1.99 [expr {$yp - 0.75}] 2.49 [expr {$yp - 0.25}]
 
-# amp_pd port
-via1 6 [expr {$yp - 2.82}]
-via2 6 [expr {$yp - 2.82}]
-vwire m3 6 [expr {$yp - 2.82}] $top
+# amp_pd port, the mirror image of vbp about the inputs
+via1 8.2 [expr {$yp - 2.82}]
+via2 8.2 [expr {$yp - 2.82}]
+vwire m3 8.2 [expr {$yp - 2.82}] $top
+
+# vdd shields beside the outputs' upper ends, fed from the pair well's straps, keep amp_pd off outn
+foreach side {-1 1} {
+    via2 [expr {$side * 9.2}] [expr {$y1 + 6.0}]
+    vwire m3 [expr {$side * 9.2}] [expr {$y1 + 6.0}] [expr {$yp - 0.3}]
+}
 
 # Output switches, shift_p and shift_n from the half units above, gates on the power-down loop
 foreach {name side} {MWP -1 MWN 1} {
@@ -214,8 +250,15 @@ foreach {y row load_p_y load_n_y} $pair_rows {
             }
         }
     }
-    foreach y_track [list $load_p_y $y $load_n_y] {
-        hwire m2 $y_track -3.85 3.85
+    # One load track in each row spans only the middle pair of fingers, the two short ones mirror
+    # each other, and each side's tracks cross two of the other side's drains in all.
+    hwire m2 $y -3.85 3.85
+    if {$y == $y1} {
+        hwire m2 $load_p_y -2.2 1.85
+        hwire m2 $load_n_y -3.85 3.85
+    } else {
+        hwire m2 $load_p_y -3.85 3.85
+        hwire m2 $load_n_y -1.85 2.2
     }
     hwire m2 [expr {$y + 5.32}] -4.2 3.2
     hwire m2 [expr {$y - 5.32}] -3.2 4.2
@@ -280,10 +323,10 @@ foreach {y dir row} $load_rows {
     set track(load_n) [expr {$y - 0.8}]
     if {$dir > 0} {
         set line(load_p) [expr {$y + 2.07}]
-        set line(load_n) [expr {$y + 2.67}]
+        set line(load_n) [expr {$y + 2.77}]
     } else {
         set line(load_n) [expr {$y - 2.07}]
-        set line(load_p) [expr {$y - 2.67}]
+        set line(load_p) [expr {$y - 2.77}]
     }
     foreach {name x w drain gate} $row {
         device $name sky130_fd_pr__nfet_01v8_lvt $x $y [list w $w l 1]
@@ -303,8 +346,14 @@ foreach {y dir row} $load_rows {
         rect m1 [expr {$x - 0.13}] [expr {min($pad, $line($gate))}] [expr {$x + 0.13}] [expr {max($pad, $line($gate))}]
         via1 $x $line($gate)
     }
-    hwire m2 $track(load_p) -3.85 2.55
-    hwire m2 $track(load_n) -3.85 2.55
+    # Each track stops at its last drain, so it crosses the other side's strips only where it must.
+    if {$dir > 0} {
+        hwire m2 $track(load_p) -3.85 -1.45
+        hwire m2 $track(load_n) 0.2 2.55
+    } else {
+        hwire m2 $track(load_p) -2.2 2.55
+        hwire m2 $track(load_n) -3.85 2.2
+    }
     hwire m2 $y -8.8 8.8
     via2 -2 $track(load_p)
     via2 2 $track(load_n)
@@ -313,9 +362,9 @@ foreach {y dir row} $load_rows {
 }
 # Gate lines across their two contacts and the load's metal3
 hwire m2 [expr {$yl1 + 2.07}] -3.2 1.2
-hwire m2 [expr {$yl1 + 2.67}] -1.2 3.2
+hwire m2 [expr {$yl1 + 2.77}] -1.2 3.2
 hwire m2 [expr {$yl2 - 2.07}] -3.2 2.2
-hwire m2 [expr {$yl2 - 2.67}] -2.2 3.2
+hwire m2 [expr {$yl2 - 2.77}] -2.2 3.2
 
 # Substrate rail between the load rows
 tap p -8.4 [expr {$yl1 - 2.7}] 8.4 [expr {$yl1 - 2.7}]
@@ -342,25 +391,58 @@ foreach side {-1 1} {
     via2 [expr {$side * 2}] [expr {$yb + 0.6}]
 }
 
-# bleed_gate joins the diode's drain, the three gates and the switch above
-rect m1 -3.98 [expr {$yb + 1.205}] 3.98 [expr {$yb + 1.435}]
-rect m1 -0.98 [expr {$yb + 0.705}] 0.98 [expr {$yb + 1.435}]
-rect m1 -1.26 [expr {$yb + 0.3}] -0.5 [expr {$yb + 1.435}]
-via1 3.5 [expr {$yb + 1.32}]
-hwire m2 [expr {$yb + 1.32}] 3.37 7.8
-via2 7.6 [expr {$yb + 1.32}]
-vwire m3 7.6 [expr {$yb + 1.32}] [expr {$yp - 0.5}]
+# bleed_gate joins the diode's drain and the three gates along their lower contacts, which keeps
+# it away from the load lines above the row.
+rect m1 -3.98 [expr {$yb - 1.435}] 3.98 [expr {$yb - 1.205}]
+rect m1 -0.98 [expr {$yb - 1.435}] 0.98 [expr {$yb - 0.705}]
+rect m1 -1.26 [expr {$yb - 1.435}] -0.5 [expr {$yb - 0.3}]
 
-# Bottom rail and the vss straps
+# bleed_gate runs up the axis on metal4 from the diode's lower gate contact, so load_p and
+# load_n, inp and inn, outp and outn all see it alike.
+via1 0 [expr {$yb - 0.82}]
+via2 0 [expr {$yb - 0.82}]
+via3 0 [expr {$yb - 0.82}]
+rect m3 -0.25 [expr {$yb - 1.07}] 0.25 [expr {$yb - 0.57}]
+vwire m4 0 [expr {$yb - 0.82}] [expr {$yp - 0.3}]
+hwire m4 [expr {$yp - 0.5}] -0.2 2.4
+
+# vss shield on metal3 between the load lines, from the bleed row up to the pair
+foreach y [list $yb $yl2 $yl1] {
+    via2 0 $y
+}
+vwire m3 0 [expr {$yb - 0.19}] [expr {$y2 - 1.0}]
+
+# Equaliser between the load lines, gate contact at the bottom towards the eq port
+# Drain and source leave upwards as mirror images, to load_p on the left and load_n on the right.
+set eq_width 0.7
+device_by_gate MEQ sky130_fd_pr__nfet_01v8 0 $ye [list w $eq_width l 0.15 topc 0]
+set exit [expr {$ye + $eq_width / 2 + 0.4}]
+foreach side {-1 1} {
+    rect m1 [expr {min($side * 0.105, $side * 0.335)}] $ye [expr {max($side * 0.105, $side * 0.335)}] [expr {$exit + 0.13}]
+    rect m1 [expr {min($side * 0.105, $side * 2.18)}] [expr {$exit - 0.13}] [expr {max($side * 0.105, $side * 2.18)}] [expr {$exit + 0.13}]
+    via1 [expr {$side * 2}] $exit
+    via2 [expr {$side * 2}] $exit
+    vwire m3 [expr {$side * 2}] $exit [expr {$yb + 0.6}]
+}
+set gate [expr {$ye - $eq_width / 2 - 0.275}]
+rect m1 -0.145 [expr {$gate - 0.45}] 0.145 $gate
+via1 0 [expr {$gate - 0.45}]
+via2 0 [expr {$gate - 0.45}]
+vwire m3 0 $bottom [expr {$gate - 0.45}]
+
+# Bottom rails and the vss straps
 tap p -8.4 [expr {$yb - 2.0}] 8.4 [expr {$yb - 2.0}]
 rect m1 -8.8 [expr {$yb - 2.3}] 8.8 [expr {$yb - 1.7}]
+tap p -8.4 $yr 8.4 $yr
+rect m1 -8.8 [expr {$yr - 0.3}] 8.8 [expr {$yr + 0.3}]
 foreach side {-1 1} {
     set x [expr {$side * 8.6}]
     rect m1 [expr {min($side * 7.35, $side * 8.8)}] [expr {$y2 - 7.115}] [expr {max($side * 7.35, $side * 8.8)}] [expr {$y2 - 6.885}]
-    vwire m2 $x [expr {$yb - 2.0}] [expr {$y2 - 7.0}]
+    vwire m2 $x $yr [expr {$y2 - 7.0}]
     via1 $x [expr {$y2 - 7.0}]
     via1 $x [expr {$yl1 - 2.7}]
     via1 $x [expr {$yb - 2.0}]
+    via1 $x $yr
 }
 
 # Ports and probed nets
@@ -369,15 +451,16 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 pin vdd metal1 -8.6 [expr {$yt + 2.8}] -7.6 [expr {$yt + 3.2}]
-pin vss metal1 -8.6 [expr {$yb - 2.2}] -7.6 [expr {$yb - 1.8}]
+pin vss metal1 -8.6 [expr {$yr - 0.2}] -7.6 [expr {$yr + 0.2}]
 pin inp metal3 -4.2 [expr {$top - 0.4}] -3.8 $top
 pin inn metal3 3.8 [expr {$top - 0.4}] 4.2 $top
-pin vbp metal3 -6.2 [expr {$top - 0.4}] -5.8 $top
-pin amp_pd metal3 5.8 [expr {$top - 0.4}] 6.2 $top
+pin vbp metal3 -8.4 [expr {$top - 0.4}] -8.0 $top
+pin amp_pd metal3 8.0 [expr {$top - 0.4}] 8.4 $top
+pin eq metal3 -0.2 $bottom 0.2 [expr {$bottom + 0.4}]
 pin outp metal3 -10.325 $bottom -9.925 [expr {$bottom + 0.4}]
 pin outn metal3 9.925 $bottom 10.325 [expr {$bottom + 0.4}]
 set index 1
-foreach name {vdd vss inp inn vbp amp_pd outp outn} {
+foreach name {vdd vss inp inn vbp amp_pd eq outp outn} {
     select clear
     findlabel $name
     port make $index

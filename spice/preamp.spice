@@ -53,8 +53,12 @@ XMwn outn amp_pd shift_n vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58
 XMfp vss load_p outp outp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfn vss load_n outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* equaliser across the inner nodes, closed by the StrongARM's decision until its precharge
-* About 1 kOhm on at the load nodes' 0.3 to 0.5 V: under 0.2 ns with their 100 fF, against about
-* 20 ns closed, and 30 mV left at full steering. Kept at minimum length to keep its charge small.
-XMeq load_p eq load_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* equaliser across the inner nodes, closed from the StrongARM's decision until its precharge
+* Its width is set by the difference it holds while closed with a large input still applied, when
+* all of the tail's steering (15 uA) flows through it. Against the 1 mV that follows, what is left
+* at the edge stays under 0.04 mV at the input at every corner; 0.42 um holds twice the difference
+* and leaves four times the error. The time constant with the load nodes is under 0.3 ns.
+* No dummy half: the channel charge (under 1 fC) splits alike onto the two nodes, and a 0 V input
+* after 100 mV ends the low phase within 0.15 mV of the settled value at the load nodes.
+XMeq load_p eq load_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 2 to 4 kOhm, 35 to 62 mV held at 400 mV
 .ends preamp
