@@ -1,4 +1,4 @@
-Two 10-bit SAR conversions on the core, residues of an ideal DAC moving in at each falling edge
+Three 10-bit SAR conversions on the core, residues of an ideal DAC moving in at each falling edge
 .param cm=0.4
 .include $ROOT/spice/core.spice
 .include $ROOT/benches/fixture.spice
@@ -43,14 +43,14 @@ Xcapture vflop 0 clk_b out qout capture
 
 .control
 save clk out qout vin vdrv xcore.arm_p xcore.arm_n xcore.xpre.load_p xcore.xpre.load_n
-tran 0.1n 1.5u 0 0.5n
+tran 0.1n 2.0u 0 0.5n
 let half = v(vdrv)[0]/2
 let high_level = 0.8*v(vdrv)[0]
 let low_level = 0.2*v(vdrv)[0]
 
-* edges 10 to 29, two conversions back to back, from 0.5 us once the bias has settled
+* edges 10 to 39, three conversions back to back, from 0.5 us once the bias has settled
 let first = 10
-let last = 29
+let last = 39
 let errors = 0
 let judged = 0
 let unjudged = 0
@@ -193,11 +193,11 @@ while k <= last
   let k = k + 1
 end
 
-* the generated file holds 16 judged residues and 4 under 1 mV
-if judged = 16
+* the generated file holds 24 judged residues and 6 under 1 mV
+if judged = 24
   echo "sar_errors = $&errors"
 else
-  echo "$&judged judged decisions where 16 were expected"
+  echo "$&judged judged decisions where 24 were expected"
   quit 1
 end
 echo "sar_unjudged = $&unjudged"

@@ -27,6 +27,13 @@ class Conversion(unittest.TestCase):
         self.assertAlmostEqual(found[1], 0.001, places=12)
         self.assertAlmostEqual(found[2], -0.124, places=12)
 
+    def test_below_the_511_512_transition(self):
+        found, code = residues.sar_conversion(-0.0012)
+        self.assertEqual(code, 510)
+        self.assertAlmostEqual(found[0], -0.0012, places=12)
+        self.assertAlmostEqual(found[1], 0.2488, places=12)
+        self.assertAlmostEqual(found[-1], -0.0012 - 511 * LSB + 0.5, places=12)
+
     def test_codes_of_an_ideal_converter(self):
         for vin in (-0.4999, -0.25 - LSB / 3, -0.0004, 0.0004, 0.25 + LSB / 3, 0.4999):
             found, code = residues.sar_conversion(vin)

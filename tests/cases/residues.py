@@ -24,11 +24,12 @@ RECOVERY = [
 
 # SAR conversions
 # The ADC's capacitor DAC lies outside the macro, so the bench assumes an ideal 10-bit DAC with a
-# full scale of 1 V differential. The inputs sit 1 mV from the 255/256 and 767/768 transitions, so
-# a residue of 249 mV is followed by one of 1 mV and the other sign.
+# full scale of 1 V differential. Two inputs sit 1 mV from the 255/256 and 767/768 transitions, so
+# a residue of 249 mV is followed by one of 1 mV and the other sign. The third sits 1.2 mV below
+# the 511/512 transition, so its first residue (-1.2 mV) is followed by +248.8 mV.
 BITS = 10
 FULL_SCALE = 1.0
-SAR_INPUTS = [-0.249, 0.249]
+SAR_INPUTS = [-0.249, -0.0012, 0.249]
 
 
 def recovery_levels():
