@@ -15,6 +15,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/races.mk
 include mk/plots.mk
+include mk/window.mk
 include mk/offset_systematic.mk
 
 build: sequencer layout

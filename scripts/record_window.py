@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Records the core's input timing window from a `signoff sim ... window` sweep of the step delay."""
+
+import datetime
+import math
+import pathlib
+import re
+import sys
+
+from model_offset import git
+
+DRAWN = ("preamp", "strongarm", "srlatch")
+FOLDER = re.compile(r"^(?P<corner>\w+?)_cm_(?P<cm>[0-9.]+)_delay_(?P<delay>[0-9.]+)n?$")
+
+
+class BadInput(Exception):
+    pass
+
+
+def figure(text, name):
+    """The number of the last line 'name = number' of a run's log."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise BadInput(f"no line '{name} = number'")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BadInput(f"'{name} = {found[-1]}' is not a number")
+    if not math.isfinite(value):
+        raise BadInput(f"'{name} = {found[-1]}' is not finite")
+    return value
+
+
+def extracted(cells):
+    """The drawn blocks that a run's netlist holds as Magic extractions."""
+    return [block for block in DRAWN if re.search(rf"^\* {block}, extracted by Magic", cells, re.MULTILINE)]
+
+
+def read_runs(folder):
+    """One row a run: corner, cm, delay in ns, errors, margin in mV and the extracted blocks."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise BadInput(f"{folder}: no such folder")
+    runs = []
+    for run in sorted(folder.iterdir()):
+        match = FOLDER.match(run.name)
+        if not match:
+            raise BadInput(f"{run.name}: not a run folder of corner, cm and delay")
+        try:
+            text = (run / "run.log").read_text()
+            cells = (run / "cells.spice").read_text()
+        except OSError as problem:
+            raise BadInput(f"{run.name}: {problem}")
+        try:
+            errors = figure(text, "window_errors")
+            margin = figure(text, "window_margin_mv")
+        except BadInput as problem:
+            raise BadInput(f"{run.name}: {problem}")
+        if errors < 0 or errors != int(errors):
+            raise BadInput(f"{run.name}: {errors} is not a count of decisions")
+        runs.append({"corner": match["corner"], "cm": float(match["cm"]), "delay": float(match["delay"]),
+                     "errors": int(errors), "margin": margin, "extracted": extracted(cells)})
+    if not runs:
+        raise BadInput(f"{folder}: no runs")
+    return runs
+
+
+def windows(runs):
+    """For each corner and common mode: the longest delay up to which every delay swept was decided
+    right (None where delay 0 already failed), the first failing delay, and the margins."""
+    groups = {}
+    for run in runs:
+        groups.setdefault((run["corner"], run["cm"]), []).append(run)
+    result = []
+    for (corner, cm), group in sorted(groups.items()):
+        group.sort(key=lambda run: run["delay"])
+        if group[0]["delay"] != 0:
+            raise BadInput(f"{corner} cm={cm:g}: the sweep does not start at delay 0")
+        longest, failing = None, None
+        for run in group:
+            if run["errors"]:
+                failing = run
+                break
+            longest = run
+        result.append({"corner": corner, "cm": cm, "longest": longest, "failing": failing, "first": group[0]})
+    return result
+
+
+def table(rows):
+    lines = ["| Corner | Common mode (V) | Longest delay decided right (ns) | Margin there (mV) | "
+             "First delay with a wrong decision (ns) | Margin at delay 0 (mV) |",
+             "|---|---|---|---|---|---|"]
+    for row in rows:
+        longest, failing = row["longest"], row["failing"]
+        delay = "none" if longest is None else f"{longest['delay']:g}"
+        margin = "" if longest is None else f"{longest['margin']:.2f}"
+        first_wrong = "none swept" if failing is None else f"{failing['delay']:g}"
+        lines.append(f"| {row['corner']} | {row['cm']:g} | {delay} | {margin} | {first_wrong} | "
+                     f"{row['first']['margin']:.2f} |")
+    return "\n".join(lines)
+
+
+def main(folder, record, command):
+    try:
+        runs = read_runs(folder)
+        rows = windows(runs)
+    except BadInput as problem:
+        print(f"record_window.py: {problem}", file=sys.stderr)
+        return 1
+    netlists = {", ".join(run["extracted"]) or "none" for run in runs}
+    if len(netlists) != 1:
+        print(f"record_window.py: the runs extracted different blocks ({'; '.join(sorted(netlists))})", file=sys.stderr)
+        return 1
+    delays = sorted({run["delay"] for run in runs})
+    shortest = [row["longest"]["delay"] if row["longest"] else None for row in rows]
+    commit = git("rev-parse", "--short", "HEAD") or "uncommitted"
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    if None in shortest:
+        verdict = "At least one corner decided wrong with the step at the falling edge itself, so no window is given."
+    else:
+        verdict = (f"Every decision was right with the step starting up to {min(shortest):g} ns after the "
+                   f"falling edge, at every corner and common mode swept.")
+    record = pathlib.Path(record)
+    record.write_text(
+        "# Input timing window\n\n"
+        "Written by `make input-window` (scripts/record_window.py); do not edit it by hand.\n\n"
+        f"Run: `{command}` of {stamp} on commit {commit}{' with local changes' if dirty else ''}, "
+        f"with the drawn blocks extracted: {netlists.pop()}. The window bench (benches/window.sp) feeds "
+        "+500, -1, -500 and +1 mV twice through 2 kOhm a side, each step starting the given delay after "
+        "the falling edge before its rising edge with a 200 ps ramp, and judges all eight decisions from "
+        "the flop. The margin is the differential at the preamp's load nodes at the rising edge of the "
+        "1 mV decisions, signed so that a right decision is positive, at its worst over the four. "
+        f"Delays swept: {', '.join(f'{delay:g}' for delay in delays)} ns.\n\n"
+        f"{table(rows)}\n\n{verdict}\n")
+    print(record.read_text(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]) if len(sys.argv) == 4 else 2)
