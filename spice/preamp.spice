@@ -54,11 +54,12 @@ XMfp vss load_p outp outp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.
 XMfn vss load_n outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * equaliser across the inner nodes, closed from the StrongARM's decision until its precharge
-* Its width is set by the difference it holds while closed with a large input still applied, when
-* all of the tail's steering (15 uA) flows through it. Against the 1 mV that follows, what is left
-* at the edge stays under 0.04 mV at the input at every corner; 0.42 um holds twice the difference
-* and leaves four times the error. The time constant with the load nodes is under 0.3 ns.
-* No dummy half: the channel charge (under 1 fC) splits alike onto the two nodes, and a 0 V input
-* after 100 mV ends the low phase within 0.15 mV of the settled value at the load nodes.
-XMeq load_p eq load_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 2 to 4 kOhm, 35 to 62 mV held at 400 mV
+* The width is set by the difference it holds while closed with a large input still applied, when
+* the tail's whole steering (15 uA) flows through it. A 1 mV input after 400 mV of the other sign
+* then reaches 96% of its settled swing by the edge on the extracted preamp (fs, 85 C), under
+* 0.04 mV at the input. At 0.42 um it held 80 mV at ss, -40 C and reached 93% there, against 97%.
+* The time constant with the load nodes stays under 0.3 ns.
+* No dummy half: the channel charge (under 1 fC) lands alike on both nodes, and a 0 V input after
+* 100 mV ends the low phase within 0.13 mV of its settled value at the load nodes.
+XMeq load_p eq load_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 2 to 4 kOhm, holds 33 to 62 mV at 400 mV
 .ends preamp
