@@ -198,15 +198,12 @@ via3 2.24 [expr {$yp - 0.5}]
 rect m3 1.99 [expr {$yp - 0.75}] 2.49 [expr {$yp - 0.25}]
 
 # amp_pd port, the mirror image of vbp about the inputs
-via1 8.2 [expr {$yp - 2.82}]
-via2 8.2 [expr {$yp - 2.82}]
-vwire m3 8.2 [expr {$yp - 2.82}] $top
-
-# vdd shields beside the outputs' upper ends, fed from the pair well's straps, keep amp_pd off outn
-foreach side {-1 1} {
-    via2 [expr {$side * 9.2}] [expr {$y1 + 6.0}]
-    vwire m3 [expr {$side * 9.2}] [expr {$y1 + 6.0}] [expr {$yp - 0.3}]
-}
+# It joins the power-down loop through the top gate contact of MWN, above the end of outn, so
+# that the two outputs see it alike.
+via1 8.2 [expr {$yp + 1.32}]
+via2 8.2 [expr {$yp + 1.32}]
+vwire m3 8.2 [expr {$yp + 1.32}] $top
+rect m1 8.07 [expr {$yp + 1.205}] 9.885 [expr {$yp + 1.435}]
 
 # Output switches, shift_p and shift_n from the half units above, gates on the power-down loop
 foreach {name side} {MWP -1 MWN 1} {
