@@ -59,7 +59,8 @@ XMfn vss load_n outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.
 * then reaches 96% of its settled swing by the edge on the extracted preamp (fs, 85 C), under
 * 0.04 mV at the input. At 0.42 um it held 80 mV at ss, -40 C and reached 93% there, against 97%.
 * The time constant with the load nodes stays under 0.3 ns.
-* No dummy half: the channel charge (under 1 fC) lands alike on both nodes, and a 0 V input after
-* 100 mV ends the low phase within 0.13 mV of its settled value at the load nodes.
+* No dummy half: the channel charge (under 1 fC) lands alike on both nodes. Under mismatch (six
+* samples at tt and at ss, -40 C, drawn core) a large input leaves under 25 uV at the input on the
+* next decision.
 XMeq load_p eq load_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; 2 to 4 kOhm, holds 33 to 62 mV at 400 mV
 .ends preamp
