@@ -52,6 +52,30 @@ Pair in triode at fs, 85 C and 0.2 V
    raised its saturation voltage as much as its sources. The loads are now low-threshold devices on
    inner nodes, and source followers drive the StrongARM (corner crossings document, attempt 3).
 
+Wrong 1 mV decisions after a large input of the other sign
+   In a SAR a residue of about 1 mV often follows one of 100 mV or more and the other sign. Fed
+   that way, with the input moving at the falling edge through 2 kOhm, the drawn core decided 4 to 8
+   of 8 such decisions wrong at tt and at ss, -40 C, at both common modes, and 2 to 4 of 85 in
+   complete conversions, while no schematic run failed. The high-gain load saturates at about 0.6 V
+   across load_p and load_n, and must recover within the 25 ns low phase. At ss, -40 C and 0.2 V
+   the schematic crossed zero 23 ns after the step, 2 ns before the edge, and the drawn preamp's
+   extra 25 fF a node made it 35 ns. No bench had fed a large input before a small one. An
+   equaliser across load_p and load_n, closed by the StrongARM's decision, now starts every input
+   from zero difference, and the recovery and SAR benches hold it at every corner. With the
+   equaliser held off in a scratch copy of the recovery bench on the drawn core, 4 of 4 recovering
+   decisions were wrong at ss, -40 C and 3 to 4 at tt, with -32 to -44 mV at the load nodes at the
+   edge.
+
+Equaliser opened before the DAC had moved
+   The first equaliser opened with the StrongARM's precharge, at the falling edge. The ADC moves its
+   DAC only after its flop has taken out at that edge, and an old input that outlasts the opening
+   by about 1 ns drives the preamp back into saturation. At ss, -40 C and 0.2 V, with 500 mV and
+   then 1 mV of the other sign, the margin at the load nodes was 10.3 mV with the step at the
+   falling edge, 7.6 mV with it 1 ns later, and -5 mV with four wrong decisions at 2 ns (window
+   bench, schematic). A release delay in the StrongARM's drive (a long nfet into a MOS capacitor)
+   now keeps the equaliser closed about 10 ns past the precharge, so the input may move during that
+   time.
+
 Latches
 -------
 
@@ -116,7 +140,17 @@ Rule faults met on the way
    A via1 at the corner of the preamp pair's n-well ring left a 0.105 um metal1 notch (met1.2), a via1
    on a generator's 0.23 um metal1 strip failed its enclosure (via.5a), and a StrongARM gate contact
    sat 0.205 um from the p-tap (licon.9 with psdm.5a needs 0.235 um). Each was moved or given a
-   landing pad.
+   landing pad. In the preamp's redraw a load gate line brought its via pads 0.085 um from the
+   pair's p-ring (met1.2), and the metal3 pads of bleed_gate's via stack were below the minimum
+   area (met3.6); the line moved by 0.1 um and the pads grew to 0.5 by 0.5 um.
+
+Equaliser NAND against the StrongARM's balance
+   The NAND that drives the equaliser hangs on outp and outn. As first drawn (b12f170) it moved the
+   StrongARM's systematic offset from +41 to +52 uV, with mismatch off and the StrongARM alone
+   extracted. Risers of equal length from each output, the tail strap moved below the vss line, and
+   a metal2 plate that makes up inn's shorter strap brought it to +3.9 uV (daef042). The plate's
+   length is tuned: the offset moves about 0.75 mV for each fF of difference between the input
+   straps.
 
 Magic scripts that stopped or wrote empty cells
    A Tcl error stops Magic's script without writing any view and without a failing exit code, so the
@@ -235,6 +269,25 @@ Control-language traps in ngspice
    variables, read the supply from a node, and list the measures that a search expects to fail.
    `deriv(ln(x))` written inline returns zeros, so the StrongARM bench puts the logarithm in a
    vector of its own first.
+
+Recovery bench traps
+   Three readings of the first recovery bench were wrong. out sits at -0.24 uV when low, so a test
+   of a failed measure against zero stopped good runs; the sentinel test is now below -0.5 V. A
+   measure on v(a,b) found no such vector and left its earlier value, which was printed as a time;
+   the difference is now a vector of its own, and each measure starts from -1 and is tested. With
+   0 V in, both StrongARM outputs cross half the supply together before one wins, so the first
+   crossing named the wrong winner; the winner is now read from the levels before the falling edge,
+   and its time from the last crossing of the difference.
+
+Fault patch left behind by a port change
+   The StrongARM's new eq port changed the .subckt line that the tail-length fault's patch quotes as
+   context, so the patch no longer applied. It was rewritten against the new files, with its first
+   lines still saying that it is a deliberate test bug.
+
+Mismatch samples in a scratch configuration
+   A scratch copy of the macro's configuration carries the offset rows, whose samples = 30 makes
+   `signoff sim` run mismatch samples for every bench unless it is given --samples 0. The first
+   fs_hot runs of the equaliser study were such samples and were run again.
 
 Model, logic and flow
 ---------------------

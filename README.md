@@ -118,6 +118,8 @@ figure and the reason.
 | `make flow` | the sequencer through the ORFS flow on sky130hd alone; its slack and violations are in `build/flow/report.txt` |
 | `make model-offset` | writes the model's offset sigma, `model/offset.params`, from the offset figures of a sign-off run |
 | `make sar-record` | a 10-bit SAR conversion of a slow ramp on the model with the parameters fitted at tt, written to `doc/records/sar.md` |
+| `make offset-systematic` | the core's systematic offset with mismatch off at tt, with each drawn cell extracted alone and all three together, written to `doc/records/systematic_offset.md` |
+| `make input-window` | the window bench swept over the delay of the input's step after the falling edge at each corner and common mode, written to `doc/records/input_window.md` |
 | `make race-sweeps` | pd rising over a clock period and releases around a falling edge on the routed sequencer with the core, at tt, written to `doc/records/races.md` |
 | `make pin-loads` | the load of clk, pd and rst_n on their drivers at each corner, for the datasheet |
 | `make plots` | the datasheet's curves in `doc/plots/` (installs matplotlib for the Python that draws them) |
