@@ -120,7 +120,14 @@ proc draw {} {
     set y_outn_eq 17.88
     set y_eqn 18.5
     set y_rail 19.22
-    set y_edge 19.84
+    set y_long 19.95
+    set y_long_gate 20.46
+    set y_nrow 20.75
+    set y_gate 21.9
+    set y_prow 22.3
+    set y_release 22.8
+    set y_tap 23.78
+    set y_edge 24.2
     set ring_x 4.05
     set ring_n 12.0
     set ring_p 12.7
@@ -133,6 +140,12 @@ proc draw {} {
     set pre [device sky130_fd_pr__pfet_01v8 1 0.15 top]
     set eq_p [device sky130_fd_pr__pfet_01v8_hvt 0.42 0.15 none]
     set eq_n [device sky130_fd_pr__nfet_01v8 0.42 0.15 none]
+    set long [device sky130_fd_pr__nfet_01v8 0.42 7.8 none]
+    set cap [device sky130_fd_pr__nfet_01v8 2.5 2.5 top]
+    set wide_n [device sky130_fd_pr__nfet_01v8 0.84 0.15 none]
+    set std_p [device sky130_fd_pr__pfet_01v8 0.84 0.15 none]
+    set hvt_p [device sky130_fd_pr__pfet_01v8_hvt 0.84 0.15 none]
+    set pull_p [device sky130_fd_pr__pfet_01v8_hvt 1 0.15 none]
 
     # The two tail halves share their drain diffusion at x = 0.
     place XMtail1 $tail -0.22 $y_tail
@@ -164,6 +177,23 @@ proc draw {} {
     place XMen1 $eq_n -0.22 $y_eqn
     place XMen3 $eq_n 0.22 $y_eqn
     place XMen4 $eq_n 0.66 $y_eqn
+
+    # Release delay above the p-tap rail, away from outp and outn: the long nfet across the whole
+    # width, then the capacitor and a row of inverters whose drains face the next stage's gate.
+    set x_cap -2.2
+    set x_di 0.25
+    set x_rs 1.25
+    set x_rb 2.25
+    set x_eq 3.25
+    place XMrs1 $long 0 $y_long
+    place XMrc $cap $x_cap [expr {$y_nrow + 1.25}]
+    place XMdi1 $eq_n $x_di [expr {$y_nrow + 0.21}]
+    place XMrb1 $wide_n $x_rb [expr {$y_nrow + 0.42}]
+    place XMeq1 $eq_n $x_eq [expr {$y_nrow + 0.21}]
+    place XMdi2 $std_p $x_di [expr {$y_prow + 0.42}]
+    place XMrs2 $pull_p $x_rs [expr {$y_prow + 0.5}]
+    place XMrb2 $std_p $x_rb [expr {$y_prow + 0.42}]
+    place XMeq2 $hvt_p $x_eq [expr {$y_prow + 0.42}]
 
     # guard rings; their inner edges stay on local interconnect so that metal1 can cross
     ring -$ring_x 0 $ring_x $ring_n psd psc psub {b l r}
@@ -288,14 +318,15 @@ proc draw {} {
         via1 [expr {$s * $ring_x}] $y_rail
     }
 
-    # NAND sources to the rails, eq from both drains up to the top edge
+    # NAND sources to the rails, decided from both drains up to the release delay's first gate
     foreach s {-1 1} {
         rect m1 [expr {$s * 0.325}] $ring_top [expr {$s * 0.555}] $y_eqp
         rect m1 [expr {$s * 0.765}] $y_eqn [expr {$s * 0.995}] $y_rail
     }
     via1 0 $y_eqp
     via1 0 $y_eqn
-    rect m2 -0.13 [expr {$y_eqp - 0.16}] 0.13 $y_edge
+    rect m2 -0.13 [expr {$y_eqp - 0.16}] 0.13 [expr {$y_gate + 0.16}]
+    via1 0 $y_gate h v
 
     # NAND gates: outp on the left pfet and the right lower nfet, outn on their mirror images
     foreach x {-0.22 0.22} {
@@ -316,6 +347,70 @@ proc draw {} {
     via1 -1.1 $y_outp_eq h v
     via1 1.1 $y_outn_eq h v
 
+    # long nfet: vss at its right end, release up its left end to the capacitor's gate
+    rect m1 3.93 [expr {$y_rail + 0.08}] 4.16 $y_long
+    set y_cap_gate [expr {$y_nrow + 2.775}]; # the generator's gate contact over the capacitor
+    rect m1 -4.16 [expr {$y_long - 0.21}] -3.93 [expr {$y_cap_gate + 0.14}]
+    rect m1 -4.16 [expr {$y_cap_gate - 0.12}] -3.0 [expr {$y_cap_gate + 0.14}]
+
+    # Its gate is contacted once, under the drain of decided's inverter, so that the vss lines
+    # of the row above can cross it anywhere else.
+    rect poly [expr {$x_di + 0.315}] $y_long [expr {$x_di + 0.585}] $y_long_gate
+    gate_contact [expr {$x_di + 0.45}] $y_long_gate
+    rect m1 [expr {$x_di + 0.105}] [expr {$y_long_gate - 0.13}] [expr {$x_di + 0.335}] $y_nrow
+
+    # nfet sources and the capacitor's diffusions down to the p-tap rail
+    foreach x [list [expr {$x_cap - 1.395}] [expr {$x_cap + 1.395}]] {
+        rect m1 [expr {$x - 0.115}] [expr {$y_rail + 0.08}] [expr {$x + 0.115}] [expr {$y_nrow + 0.1}]
+    }
+    foreach x [list $x_di $x_rb $x_eq] {
+        rect m1 [expr {$x - 0.335}] [expr {$y_rail + 0.08}] [expr {$x - 0.105}] [expr {$y_nrow + 0.1}]
+    }
+
+    # n-well and n-tap rail of the pfet row, fed with vdd on metal2 from the n-well ring
+    # The feed rises at x = 3.4 past the NAND and only then turns in, to keep it away from outn,
+    # and its mirror image at x = -3.4 gives outp the same coupling to vdd.
+    rect nwell -0.3 [expr {$y_prow - 0.22}] 3.95 [expr {$y_tap + 0.39}]
+    rect nsd 0.3 [expr {$y_tap - 0.21}] 3.77 [expr {$y_tap + 0.21}]
+    rect li 0.345 [expr {$y_tap - 0.085}] 3.725 [expr {$y_tap + 0.085}]
+    rect nsc 0.425 [expr {$y_tap - 0.085}] 3.645 [expr {$y_tap + 0.085}]
+    rect mcon 0.425 [expr {$y_tap - 0.085}] 3.645 [expr {$y_tap + 0.085}]
+    rect m1 -0.12 [expr {$y_tap - 0.25}] 3.77 [expr {$y_tap + 0.25}]
+    foreach x [list $x_di $x_rs $x_rb $x_eq] {
+        rect m1 [expr {$x - 0.335}] [expr {$y_prow + 0.4}] [expr {$x - 0.105}] $y_tap
+    }
+    foreach s {-1 1} {
+        via1 [expr {$s * 3.4}] $ring_top
+        rect m2 [expr {$s * 3.27}] $ring_top [expr {$s * 3.53}] 19.75
+    }
+    rect m2 1.87 19.49 3.53 19.75
+    rect m2 1.87 19.49 2.13 $y_tap
+    via1 2.0 $y_tap
+
+    # Inverters: every drain runs from nfet to pfet, every gate is contacted on its source side
+    # between the rows, and each drain feeds the next gate to the right.
+    foreach x [list $x_di $x_rb $x_eq] {
+        rect poly [expr {$x - 0.075}] [expr {$y_nrow + 0.3}] [expr {$x + 0.075}] [expr {$y_prow + 0.1}]
+        rect m1 [expr {$x + 0.105}] [expr {$y_nrow + 0.1}] [expr {$x + 0.335}] [expr {$y_prow + 0.5}]
+    }
+    rect poly [expr {$x_rs - 0.075}] [expr {$y_gate - 0.165}] [expr {$x_rs + 0.075}] [expr {$y_prow + 0.1}]
+    rect m1 [expr {$x_rs + 0.105}] [expr {$y_gate - 0.13}] [expr {$x_rs + 0.335}] [expr {$y_prow + 0.5}]
+    foreach x [list $x_di $x_rs $x_rb $x_eq] {
+        rect poly [expr {$x - 0.385}] [expr {$y_gate - 0.165}] [expr {$x + 0.075}] [expr {$y_gate + 0.165}]
+        gate_contact [expr {$x - 0.25}] $y_gate
+    }
+    foreach x [list $x_di $x_rs $x_rb] {
+        rect m1 [expr {$x + 0.105}] [expr {$y_gate - 0.13}] [expr {$x + 0.895}] [expr {$y_gate + 0.13}]
+    }
+
+    # release from the capacitor's gate over to the pull-up's drain, eq up to the top edge
+    via1 -1.6 $y_cap_gate
+    rect m2 -1.73 [expr {$y_release - 0.13}] -1.47 $y_cap_gate
+    rect m2 -1.73 [expr {$y_release - 0.13}] [expr {$x_rs + 0.35}] [expr {$y_release + 0.13}]
+    via1 [expr {$x_rs + 0.22}] $y_release
+    via1 [expr {$x_eq + 0.22}] [expr {$y_prow + 0.42}]
+    rect m2 [expr {$x_eq + 0.09}] [expr {$y_prow + 0.3}] [expr {$x_eq + 0.35}] $y_edge
+
     # labels
     pin vdd metal1 -1 [expr {$ring_top - 0.115}] 1 [expr {$ring_top + 0.115}] 1
     pin vss metal1 -1 -0.115 1 0.115 2
@@ -324,9 +419,11 @@ proc draw {} {
     pin inn metal3 0.5 -0.4 0.8 -0.1 5
     pin outp metal2 -1.23 10.8 -0.97 11.8 6
     pin outn metal2 0.97 10.8 1.23 11.8 7
-    pin eq metal2 -0.13 [expr {$y_edge - 0.3}] 0.13 $y_edge 8
+    pin eq metal2 [expr {$x_eq + 0.09}] [expr {$y_edge - 0.3}] [expr {$x_eq + 0.35}] $y_edge 8
     pin xp metal2 -0.3 [expr {$y_xp - 0.13}] 0.3 [expr {$y_xp + 0.13}]
     pin xn metal2 -0.3 [expr {$y_xn - 0.13}] 0.3 [expr {$y_xn + 0.13}]
+    pin decided metal2 -0.13 19.6 0.13 19.9
+    pin release metal2 -1.0 [expr {$y_release - 0.13}] -0.6 [expr {$y_release + 0.13}]
 }
 
 load strongarm

@@ -26,29 +26,35 @@ XMrxn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * equaliser drive, NAND of the outputs: decided is high from the decision until the precharge
 * Each output sees one lower and one upper device of the split nfet stack, so both carry the same
-* load. Every pfet of the drive is hvt because each holds vdd across it through every sleep.
-* Minimum widths: the NAND drives one inverter, and the three gates on each output add about 7% to
-* the latch's decision time.
+* load. Minimum widths: the NAND drives one inverter, and the three gates on each output add about
+* 7% to the latch's decision time. The pfets hold vdd across them through every sleep.
 XMen1 decided outp en1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XMen2 en1 outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XMen3 decided outn en2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 XMen4 en2 outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
 XMep1 decided outp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMep2 decided outn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdi1 decided_b decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdi2 decided_b decided vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * release delay: the equaliser opens about 10 ns after the precharge, not at it
 * The ADC moves its DAC only after its flop has taken out at the falling edge. An old input that
 * outlasts the opening by 1 ns drives the preamp back into saturation, so the equaliser stays
 * closed while the input moves. Release is pulled up at once by the decision and let down by one
-* long nfet into its MOS capacitor: 9.6 ns at ff_hot, 10.4 at tt, 12.2 at ss_cold, which still
-* leaves the preamp 12 ns to amplify from zero.
-XMrs1 release decided_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long nfet into its MOS capacitor. On the schematic core eq falls 9.2 ns (ff_hot) to 11.9 ns
+* (fs_hot) after the falling clock edge, 0.6 to 0.9 ns later with the cell drawn, and the preamp
+* keeps at least 12 ns to amplify from zero.
+* In sleep decided and release are low. XMrs2 and XMeq2 then hold vdd across them and are hvt,
+* while XMdi2 and XMrb2 are on and can be standard-threshold.
+XMdi1 decided_b decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdi2 decided_b decided vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrs1 release decided_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets the delay
 XMrs2 release decided_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrc vss release vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 50 fF
-XMrb1 release_b release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrb2 release_b release vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* The release inverter trips near the nfet threshold, low at ff_hot and higher at ss_cold, where an
+* hvt pfet would hardly turn on. With its nfet doubled and both inverter pfets standard, the delay
+* at ss_cold is 1.15 times that at ff_hot instead of 1.27, so the preamp loses less time there.
+XMrb1 release_b release vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrb2 release_b release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMeq1 eq release_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMeq2 eq release_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends strongarm
