@@ -53,11 +53,12 @@ XMwn outn amp_pd shift_n vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58
 XMfp vss load_p outp outp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfn vss load_n outn outn sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* equaliser across the inner nodes, closed from the StrongARM's decision until its precharge
-* The width is set by the difference it holds while closed with a large input still applied, when
-* the tail's whole steering (15 uA) flows through it. A 1 mV input after 400 mV of the other sign
-* then reaches 96% of its settled swing by the edge on the extracted preamp (fs, 85 C), under
-* 0.04 mV at the input. At 0.42 um it held 80 mV at ss, -40 C and reached 93% there, against 97%.
+* equaliser across the inner nodes, closed from the StrongARM's decision until its release delay
+* has run out, about 10 ns after the precharge
+* The width is set by the difference it holds against the tail's whole steering (15 uA) while a
+* large input is still applied: 33 to 62 mV at 0.7 um against 59 to 80 mV at 0.42 um. Opened at
+* the precharge on the drawn preamp, 0.42 um left a 1 mV input after 400 mV of the other sign at
+* 93% of its settled swing at the edge (ss, -40 C) and 0.7 um at 97%; 1 um gained little more.
 * The time constant with the load nodes stays under 0.3 ns.
 * No dummy half: the channel charge (under 1 fC) lands alike on both nodes. Under mismatch (six
 * samples at tt and at ss, -40 C, drawn core) a large input leaves under 25 uV at the input on the
