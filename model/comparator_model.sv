@@ -5,6 +5,9 @@
 // core is reduced to its equations: a fixed input offset, a Gaussian noise sample each decision,
 // and a decision time of t0 + tau * ln(v0 / |v|) after each enabled rising edge of the latch clock.
 // A decision that is not reached before the latch clock falls is lost, and out holds.
+// The model has no memory of the last input. The preamp's equaliser starts every input from zero
+// difference, and the model bench prints how much later a 1 mV decision comes right after 100 or
+// 400 mV of the other sign than after 1 mV (memory_ps, a few ps at most), so that is left out.
 module comparator_model (
     input  real  inp,
     input  real  inn,

@@ -21,3 +21,15 @@ each labelled run. Do not edit it by hand.
 | strongarm | 43.9 | 43.9 | +41.0 |
 | srlatch | 73.2 | 71.3 | +70.3 |
 | preamp, strongarm, srlatch | 290.0 | 286.1 | +287.1 |
+
+## After the layout repairs
+
+`make offset-systematic OFFSET_LABEL='After the layout repairs' OFFSET_CASES='schematic preamp strongarm srlatch preamp+strongarm+srlatch'` on commit fb04ed8 with local changes: model/comparator_model.sv (changed), 2026-12-25 05:52 UTC. Corner tt (1.8 V, 27 C), input common mode 0.2 and 0.6 V, mismatch off, resolution 1.95 uV. A positive offset is a trip point above zero, so inp must exceed inn by that much for a high decision.
+
+| Extracted | offset at 0.2 V (uV) | offset at 0.6 V (uV) | shift from schematic, worse (uV) |
+|---|---|---|---|
+| none (schematic) | 2.9 | 1.0 |  |
+| preamp | 6.8 | 6.8 | +5.9 |
+| strongarm | 4.9 | 4.9 | +3.9 |
+| srlatch | 2.9 | 2.9 | +2.0 |
+| preamp, strongarm, srlatch | 55.7 | 53.7 | +52.7 |
