@@ -219,3 +219,73 @@ drive the StrongARM.
        cm 0.6, -40 C; noise 0.25 mV at worst; preamp 41.1 uA at tt; held bias after a warm wake
        0.56 mV and wake-up 75.2 ns as before.
      - met; taken into the design
+
+Crossings with the equaliser
+----------------------------
+
+The preamp gained an equaliser across its inner nodes, and the StrongARM its drive, so the preamp
+bench and the new recovery bench were run again at every crossing by
+``BENCHES="preamp recovery" crossings/run.sh -j 5`` on commit 84dcd13 with documents as local
+changes, this time with the preamp, StrongARM and SR latch extracted from their layouts. Every row
+of both benches was met at every crossing and both common modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (V/V)
+     - Hysteresis (mV)
+     - Settling (ns)
+     - Recovery errors
+     - Recovery time (ns)
+   * - ff_hot_low
+     - 6.85
+     - 0.055
+     - 14.7
+     - 0
+     - 1.11
+   * - ss_hot_low
+     - 8.56
+     - 0.074
+     - 21.2
+     - 0
+     - 1.41
+   * - sf_cold
+     - 9.41
+     - 0.069
+     - 19.0
+     - 0
+     - 1.10
+   * - sf_hot
+     - 7.99
+     - 0.064
+     - 17.8
+     - 0
+     - 1.12
+   * - fs_cold
+     - 9.09
+     - 0.069
+     - 19.3
+     - 0
+     - 1.09
+   * - fs_hot
+     - 5.61
+     - 0.065
+     - 18.3
+     - 0
+     - 1.47
+   * - ss_passives_low
+     - 9.82
+     - 0.063
+     - 17.7
+     - 0
+     - 1.28
+   * - ff_passives_high
+     - 7.42
+     - 0.066
+     - 17.7
+     - 0
+     - 1.11
+
+Each figure is the worse of the two common modes: the least gain, and the greatest hysteresis,
+settling and recovery time.

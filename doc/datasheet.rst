@@ -28,7 +28,8 @@ Pins
      - 1.7 to 1.9 V, one domain for analog and logic
    * - inp, inn
      - analog input
-     - common mode 0.2 to 0.6 V, each side driven through 2 kOhm
+     - common mode 0.2 to 0.6 V, each side driven through 2 kOhm; may step from the falling edge of
+       clk, and must have made its step within 9 ns of it (input timing below)
    * - clk
      - input
      - 20 MHz, 200 ps edges
@@ -64,6 +65,40 @@ The held bias droops by leakage while the macro sleeps. The hold time below is t
 after which a warm wake is allowed. After a longer sleep the ADC must pulse rst_n low before it
 releases pd, so the sequencer makes a cold start. A cold start also follows every release that
 comes before the previous wake reached its reconnection, N_REC = 4 rising edges after ready.
+
+Input timing
+~~~~~~~~~~~~
+
+The ADC takes out at the falling edge and then moves its DAC, so the input changes once a cycle,
+from the falling edge on, and is decided at the next rising edge. Between the two, the preamplifier
+must forget the last input, which in a SAR is often a large residue of the other sign (249 mV, then
+1 mV). Its inner nodes are therefore shorted by an equaliser from the moment the StrongARM has
+decided until about 10 ns after the falling edge, and every input is amplified from zero difference
+after that. The input's step must be made while the equaliser is still closed. An input that stays
+at its old value after the equaliser has opened drives the preamplifier back towards saturation, and
+the next small decision can come out wrong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input timing
+     - Value
+   * - the input may start to change
+     - at the falling edge of clk
+   * - the step through 2 kOhm must have started by
+     - 9 ns after the falling edge, for any step up to 500 mV of differential
+   * - the equaliser opens (drawn StrongARM)
+     - 9.8 ns (ff_hot) to 12.8 ns (fs, 1.7 V, 85 C) after the falling edge
+
+The window comes from ``make input-window`` (benches/window.sp) with the drawn cells extracted:
+500 mV, then 1 mV of the other sign, then -500 and +1 mV, each step starting the given delay after
+the falling edge with a 200 ps ramp through 2 kOhm a side. Every decision was right up to 9 ns at
+ff, 1.9 V, 85 C, up to 10 ns at tt and up to 11 ns at ss, 1.7 V, -40 C, at both common modes (input
+timing window record, run on commit fb04ed8 with a model comment as its local change). The
+equaliser's opening was read in scratch copies of the window bench that also measure eq, on commit
+5cb205a with every drawn cell extracted. The recovery and SAR benches hold the same behaviour at
+every corner with the step at the falling edge (rows recovery_errors, recovery_time and sar_errors
+below). The model carries no memory of the last input, which is right only inside this window.
 
 States
 ------

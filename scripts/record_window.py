@@ -58,7 +58,7 @@ def read_runs(folder):
             raise BadInput(f"{run.name}: {problem}")
         if errors < 0 or errors != int(errors):
             raise BadInput(f"{run.name}: {errors} is not a count of decisions")
-        runs.append({"corner": match["corner"], "cm": float(match["cm"]), "delay": float(match["delay"]),
+        runs.append({"name": run.name, "corner": match["corner"], "cm": float(match["cm"]), "delay": float(match["delay"]),
                      "errors": int(errors), "margin": margin, "extracted": extracted(cells)})
     if not runs:
         raise BadInput(f"{folder}: no runs")
@@ -115,7 +115,8 @@ def main(folder, record, command):
     shortest = [row["longest"]["delay"] if row["longest"] else None for row in rows]
     commit = git("rev-parse", "--short", "HEAD") or "uncommitted"
     dirty = git("status", "--porcelain", "--untracked-files=no")
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    latest = max((pathlib.Path(folder) / run["name"] / "run.log").stat().st_mtime for run in runs)
+    stamp = datetime.datetime.fromtimestamp(latest, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     if None in shortest:
         verdict = "At least one corner decided wrong with the step at the falling edge itself, so no window is given."
     else:
@@ -123,16 +124,15 @@ def main(folder, record, command):
                    f"falling edge, at every corner and common mode swept.")
     record = pathlib.Path(record)
     record.write_text(
-        "# Input timing window\n\n"
-        "Written by `make input-window` (scripts/record_window.py); do not edit it by hand.\n\n"
-        f"Run: `{command}` of {stamp} on commit {commit}{' with local changes' if dirty else ''}, "
+        f"Input timing window of the core, from `{command}` of {stamp} on commit {commit}{' with local changes' if dirty else ''}, "
         f"with the drawn blocks extracted: {netlists.pop()}. The window bench (benches/window.sp) feeds "
         "+500, -1, -500 and +1 mV twice through 2 kOhm a side, each step starting the given delay after "
         "the falling edge before its rising edge with a 200 ps ramp, and judges all eight decisions from "
         "the flop. The margin is the differential at the preamp's load nodes at the rising edge of the "
         "1 mV decisions, signed so that a right decision is positive, at its worst over the four. "
         f"Delays swept: {', '.join(f'{delay:g}' for delay in delays)} ns.\n\n"
-        f"{table(rows)}\n\n{verdict}\n")
+        f"{table(rows)}\n\n{verdict} Written by `make input-window` (scripts/record_window.py); "
+        "do not edit it by hand.\n")
     print(record.read_text(), end="")
     return 0
 

@@ -137,7 +137,7 @@ def main(codes_path, parameters_path, record, command):
 
 DNL and INL use the endpoint fit, with each transition level taken from the number of ramp steps below it. The offset is the single draw of the model's offset from its sigma with the seed above, so it moves every code by the same amount and does not enter the DNL or INL. What is left in them is the comparator noise, sampled afresh at each decision, and the resolution of the ramp ({result['step_lsb']:.4f} LSB). A decision is lost, and out holds, only where the decision time passes the half clock period, below 1e{threshold_exponent:.0f} mV of input with these parameters.
 
-This record covers the comparator alone. The DAC is an ideal binary-weighted array, and the record includes no capacitor mismatch, kT/C noise, sampling switch, reference settling or input source, and no transistor simulation. The model carries no hysteresis or memory from one decision to the next.
+This record covers the comparator alone. The DAC is an ideal binary-weighted array, and the record includes no capacitor mismatch, kT/C noise, sampling switch, reference settling or input source, and no transistor simulation. The model carries no hysteresis or memory from one decision to the next. Inside the input timing window the drawn core has none to speak of either, because its equaliser starts every input from zero difference (memory_ps of the model bench), and the transistor SAR bench checks three conversions on the drawn core at every corner (row sar_errors).
 """
     pathlib.Path(record).write_text(text)
     print(text, end="")

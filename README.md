@@ -16,8 +16,8 @@ wake-up sequencer is synthesisable SystemVerilog.
             │  └── latch_en ───┘   │                  │       │        │
             ▼                      ▼                  ▼       │        │
         StrongARM ◄─ preamp ◄── vbp_held ◄─ switch ◄─ bias    │        │
-            │        ▲  ▲      (1 pF MIM)  (open on pd or hold_q)      │
-            │      inp  inn                                   │        │
+            │        ▲  ▲  ▲   (1 pF MIM)  (open on pd or hold_q)      │
+            │      inp inn └── equalise (until release)       │        │
             ▼                                                 ▼        │
         NAND SR latch (set and reset blocked while pd or not ready) ◄──┘
             │
@@ -168,8 +168,8 @@ NumPy, and the sky130A PDK under `$PDK_ROOT`; `signoff` itself runs KLayout and 
 |---|---|
 | `spice/bias.spice` | beta-multiplier constant-gm generator with res_high_po, start-up gated off in power-down, power-down through inverters |
 | `spice/hold.spice` | transmission gate with half-size dummies and a 1 pF cap_mim_m3_1 |
-| `spice/preamp.spice`, `layout/preamp.tcl` | pfet_01v8_lvt input pair on low-threshold diode loads with a cross-coupled pair for gain and bleed sinks, source followers to the StrongARM, tail mirrored from the held bias; drawn |
-| `spice/strongarm.spice`, `layout/strongarm.tcl` | StrongARM latch with an nfet_01v8_lvt input pair; drawn |
+| `spice/preamp.spice`, `layout/preamp.tcl` | pfet_01v8_lvt input pair on low-threshold diode loads with a cross-coupled pair for gain and bleed sinks, an equaliser across the inner nodes, source followers to the StrongARM, tail mirrored from the held bias; drawn |
+| `spice/strongarm.spice`, `layout/strongarm.tcl` | StrongARM latch with an nfet_01v8_lvt input pair, and the preamp equaliser's drive: a NAND of its outputs and a release delay of about 10 ns; drawn |
 | `spice/srlatch.spice`, `layout/srlatch.tcl` | blocking gate, NAND SR latch and output driver; drawn |
 | `spice/clockgate.spice` | kit cells: clock gated by pd, latch clock gate, buffers for the sequencer's outputs |
 | `spice/core.spice` | the analog core: all of the above |
@@ -302,6 +302,14 @@ DNL and INL use the endpoint fit, with each transition level taken from the numb
 
 This record covers the comparator alone. The DAC is an ideal binary-weighted array, and the record includes no capacitor mismatch, kT/C noise, sampling switch, reference settling or input source, and no transistor simulation. The model carries no hysteresis or memory from one decision to the next.
 <!-- record sar: end -->
+
+<!-- record input_window: start -->
+<!-- record input_window: end -->
+
+The systematic offset of the core, with mismatch off at tt, is recorded by `make offset-systematic`
+in `doc/records/systematic_offset.md`, before the layout repairs (on fc88812) and after them. With
+all three drawn cells extracted the trip point moved from 287 uV to 53 uV away from the schematic's
+(the worse common mode), and each cell alone now adds 2 to 6 uV against 41 to 107 uV before.
 
 The gate-level race sweeps (`make race-sweeps`) run the routed sequencer with the core at tt: pd
 rising at 25 points of a clock period, and releases at 21 points from 2 ns before to 2 ns after a
