@@ -94,7 +94,7 @@ The window comes from ``make input-window`` (benches/window.sp) with the drawn c
 500 mV, then 1 mV of the other sign, then -500 and +1 mV, each step starting the given delay after
 the falling edge with a 200 ps ramp through 2 kOhm a side. Every decision was right up to 9 ns at
 ff, 1.9 V, 85 C, up to 10 ns at tt and up to 11 ns at ss, 1.7 V, -40 C, at both common modes (input
-timing window record, run on commit fb04ed8 with a model comment as its local change). The
+timing window record, run on commit 0ac29a7). The
 equaliser's opening was read in scratch copies of the window bench that also measure eq, on commit
 5cb205a with every drawn cell extracted. The recovery and SAR benches hold the same behaviour at
 every corner with the step at the falling edge (rows recovery_errors, recovery_time and sar_errors
