@@ -148,7 +148,7 @@ discharging, so it reads above the settled current: at ss_cold, 2.56 nA there in
 
 .. results comparator: start
 
-Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 23:24 UTC on commit 33cc892, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 06:15 UTC on commit 1e904d2, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -173,43 +173,43 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 23:24 UTC on commit 3
      - extracted preamp, srlatch, strongarm
    * - decision_time
      - at most 5 ns
-     - 1.3567 ns
-     - ss_cold cm=0.2 temp=85 vdd=1.7
+     - 1.4077 ns
+     - ss_cold cm=0.6 temp=85 vdd=1.7
      - met on the schematic
      - extracted preamp, srlatch, strongarm
    * - offset_sigma
      - at most 4 mV
-     - 2.8253 mV
+     - 2.8248 mV
      - tt cm=0.6, sigma of 30 samples
      - met on the schematic
      - extracted preamp, srlatch, strongarm
    * - noise
      - at most 0.8 mV rms
-     - 0.21541 mV rms
+     - 0.21556 mV rms
      - ff_hot cm=0.2 temp=85
      - met on the schematic
      - extracted preamp, strongarm
    * - wakeup
      - at most 200 ns
-     - 75.301 ns
-     - ss_cold cm=0.2 temp=85
+     - 75.339 ns
+     - ss_cold cm=0.6 temp=85
      - met on the schematic
      - extracted preamp, srlatch, strongarm
    * - cold_start
      - at most 2 us
-     - 0.67513 us
+     - 0.67516 us
      - ss_cold
      - met on the schematic
      - extracted preamp, srlatch, strongarm
    * - active_current
      - at most 110 uA
-     - 63.252 uA
+     - 67.918 uA
      - tt
      - met on the schematic
      - extracted preamp, srlatch, strongarm
    * - powerdown_current
      - at most 200 nA
-     - 10.345 nA
+     - 10.541 nA
      - ff_hot
      - met on the schematic
      - extracted preamp, srlatch, strongarm
@@ -221,7 +221,7 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 23:24 UTC on commit 3
      - schematic
    * - model_agreement
      - at most 20 %
-     - 11.128 %
+     - 11.46 %
      - ss_cold
      - met on the schematic
      - extracted preamp, srlatch, strongarm
@@ -251,14 +251,14 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-24 23:24 UTC on commit 3
      - no SPICE netlist (logic or flow)
    * - offset_sigma_stretch
      - at most 2 mV
-     - 2.8253 mV
+     - 2.8248 mV
      - tt cm=0.6, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted preamp, srlatch, strongarm
    * - wakeup_stretch
      - at most 100 ns
-     - 75.301 ns
-     - ss_cold cm=0.2 temp=85
+     - 75.339 ns
+     - ss_cold cm=0.6 temp=85
      - met on the schematic (stretch)
      - extracted preamp, srlatch, strongarm
 
@@ -305,7 +305,8 @@ Area
 ----
 
 Only the core's three analog cells are drawn. Their areas come from the layout run of the drawn
-core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 33cc892).
+core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 1e904d2). The preamp
+holds the equaliser, and the StrongARM the equaliser's NAND and release delay.
 
 .. list-table::
    :header-rows: 1
@@ -313,13 +314,13 @@ core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 33cc8
    * - Cell
      - Area
    * - preamp
-     - 1369.0 um2
+     - 1445.8 um2
    * - StrongARM
-     - 145.1 um2
+     - 212.3 um2
    * - SR latch
-     - 132.8 um2
+     - 143.9 um2
    * - drawn core, the sum
-     - 1646.9 um2
+     - 1802.0 um2
 
 The bias generator, the hold switch and its capacitor, and the clock-gate cells are not drawn yet.
 The 1 pF hold capacitor alone takes about 500 um2 of cap_mim_m3_1 (2 fF/um2), which can sit above
@@ -341,25 +342,29 @@ the decision time::
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
 ``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
-commit 33cc892:
+commit 1e904d2:
 
 .. code-block:: text
 
-   t0_ns = 0.920477
-   tau_ns = 0.012094
+   t0_ns = 0.954270
+   tau_ns = 0.016941
    v0_mv = 1
    offset_sigma_mv = 2.998800
-   noise_mv = 0.166427
+   noise_mv = 0.166503
    seed = 1
 
 The model bench of the sign-off writes one such file at each corner. It simulates the extracted core
-at 1, 3, 10, 30 and 100 mV, fits t0 and tau at 10 and 100 mV, takes the noise from .noise of the
+at 1, 3, 10, 30 and 100 mV, then at 1 mV right after 100 and 400 mV of the other sign, fits t0 and
+tau at 10 and 100 mV, takes the noise from .noise of the
 preamplifier and latch, and copies the offset sigma from ``model/offset.params`` (written by ``make
 model-offset`` from a sign-off offset run). It then runs the model at 1 mV without offset or noise
-and compares it with the core there (the model_agreement row above). The decision time hardly
-depends on the input size, because most of it is the clock path and the SR latch, so a line fitted
-at 10 and 100 mV reads the 1 mV decision a few per cent early. The model carries no hysteresis,
-memory or kickback from one decision to the next.
+and compares it with the core's worst 1 mV decision, after 1 mV or after a large input (the
+model_agreement row above). The decision time hardly depends on the input size, because most of it
+is the clock path and the SR latch, so a line fitted at 10 and 100 mV reads the 1 mV decision a few
+per cent early. The model carries no hysteresis, memory or kickback from one decision to the next.
+The drawn core has no memory to speak of either, as long as its input keeps to the timing window
+above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.1 ps of those
+after 1 mV at every corner (memory_ps of the model bench, CI run of commit 1e904d2).
 
 A 10-bit SAR conversion of a slow ramp with the model at tt (``make sar-record``, an ideal DAC) gave
 a worst DNL of -0.20 LSB, a worst INL of +0.18 LSB and no missing codes. The record and its run are

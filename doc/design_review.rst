@@ -273,6 +273,8 @@ from the window bench written for the datasheet's input timing.
      - breaks function inside a SAR
      - An nfet_01v8 equaliser (0.7/0.15) across load_p and load_n, closed by a NAND of the
        StrongARM's outputs once it has decided, so every input is amplified from zero difference.
+       In the CI run of 1e904d2 no decision of the recovery or SAR bench was wrong at any corner,
+       and the recovering 1 mV decisions took 1.29 ns at worst.
      - recovery bench (rows recovery_errors and recovery_time), SAR bench (row sar_errors); a
        scratch copy of the recovery bench with the equaliser held off decided 4 of 4 recovering
        decisions wrong at ss, -40 C on the drawn core
@@ -312,7 +314,8 @@ from the window bench written for the datasheet's input timing.
        opens, and the step couples back to the inputs through the pair's Cgd into 2 kOhm.
      - margin
      - A switch no wider than the residue needs and no dummy half: its charge is under 1 fC and
-       lands alike on both nodes. Drawn, the kick at the inputs is 20 to 32 uV of difference.
+       lands alike on both nodes. Drawn, the kick at the inputs is 20 to 32 uV of difference, and
+       the residue at the next edge was 0.3 uV at worst in the CI run of 1e904d2.
      - eq_residue_mv of the recovery bench (the difference left at the next rising edge after an
        equalised cycle with 0 V in); offset_sigma and the systematic offset record, both with the
        equaliser

@@ -7,7 +7,8 @@
 // A decision that is not reached before the latch clock falls is lost, and out holds.
 // The model has no memory of the last input. The preamp's equaliser starts every input from zero
 // difference, and the model bench prints how much later a 1 mV decision comes right after 100 or
-// 400 mV of the other sign than after 1 mV (memory_ps, a few ps at most), so that is left out.
+// 400 mV of the other sign than after 1 mV (memory_ps, within 1.1 ps at every corner), so that
+// is left out.
 module comparator_model (
     input  real  inp,
     input  real  inn,

@@ -38,35 +38,38 @@ each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit the
 ### Macro
 
 <!-- results comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 23:24 UTC on commit 33cc892, verdict SIGNOFF PASS.
+Run: `signoff run signoff/comparator.toml` of 2026-12-25 06:15 UTC on commit 1e904d2, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
 | function | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
-| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.3567 | ns | ss_cold cm=0.2 temp=85 vdd=1.7 | 0.8917 | 1.3567 | met on the schematic | extracted preamp, srlatch, strongarm |
-| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.8253 | mV | tt cm=0.6, sigma of 30 samples | 2.8052 | 2.8253 | met on the schematic | extracted preamp, srlatch, strongarm |
-| noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21541 | mV rms | ff_hot cm=0.2 temp=85 | 0.18237 | 0.21541 | met on the schematic | extracted preamp, strongarm |
-| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic | extracted preamp, srlatch, strongarm |
-| cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67513 | us | ss_cold | 0.67494 | 0.67513 | met on the schematic | extracted preamp, srlatch, strongarm |
-| active_current | supply current at 20 MHz, logic included | at most 110 | 63.252 | uA | tt | 63.252 | 63.252 | met on the schematic | extracted preamp, srlatch, strongarm |
-| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 10.345 | nA | ff_hot | 2.5627 | 10.345 | met on the schematic | extracted preamp, srlatch, strongarm |
+| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.4077 | ns | ss_cold cm=0.6 temp=85 vdd=1.7 | 0.9158 | 1.4077 | met on the schematic | extracted preamp, srlatch, strongarm |
+| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.8248 | mV | tt cm=0.6, sigma of 30 samples | 2.8211 | 2.8248 | met on the schematic | extracted preamp, srlatch, strongarm |
+| noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21556 | mV rms | ff_hot cm=0.2 temp=85 | 0.18246 | 0.21556 | met on the schematic | extracted preamp, strongarm |
+| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.339 | ns | ss_cold cm=0.6 temp=85 | 74.97 | 75.339 | met on the schematic | extracted preamp, srlatch, strongarm |
+| cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67516 | us | ss_cold | 0.67497 | 0.67516 | met on the schematic | extracted preamp, srlatch, strongarm |
+| active_current | supply current at 20 MHz, logic included | at most 110 | 67.918 | uA | tt | 67.918 | 67.918 | met on the schematic | extracted preamp, srlatch, strongarm |
+| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 10.541 | nA | ff_hot | 2.5869 | 10.541 | met on the schematic | extracted preamp, srlatch, strongarm |
 | bias_startup | bias generator loaded as in the macro, the worse of a plain supply ramp and a power-down release at 90% of the supply: from that point to bias current within 5% of its final value | at most 2 | 0.19219 | us | ss_cold temp=-40 | 0.12855 | 0.19219 | met on the schematic | schematic |
-| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 11.128 | % | ss_cold | 6.208 | 11.128 | met on the schematic | extracted preamp, srlatch, strongarm |
+| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 11.46 | % | ss_cold | 5.727 | 11.46 | met on the schematic | extracted preamp, srlatch, strongarm |
 | logic_bench | logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
 | flow_setup_slack | flow_setup_slack | at least 0 | 11.954 | ns | tt | 11.954 | 11.954 | met | no SPICE netlist (logic or flow) |
 | flow_hold_slack | flow_hold_slack | at least 0 | 0.1874 | ns | tt | 0.1874 | 0.1874 | met | no SPICE netlist (logic or flow) |
 | flow_violations | flow_violations | at most 0 | 0 | violations | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
-| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.8253 | mV | tt cm=0.6, sigma of 30 samples | 2.8052 | 2.8253 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
-| wakeup_stretch | wakeup_stretch | at most 100 | 75.301 | ns | ss_cold cm=0.2 temp=85 | 74.932 | 75.301 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
+| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.8248 | mV | tt cm=0.6, sigma of 30 samples | 2.8211 | 2.8248 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
+| wakeup_stretch | wakeup_stretch | at most 100 | 75.339 | ns | ss_cold cm=0.6 temp=85 | 74.97 | 75.339 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
 | bias_restart | warm restart of the generator with the hold switch open: bias_pd release to the branch current (read across the resistor) within 1% of its settled value, in 50 ns clock cycles | at most 10 | 1 | cycles | tt | 1 | 1 | met on the schematic | schematic |
-| hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.3012 | mV | ff_hot temp=85 | 0.1791 | 0.3012 | met on the schematic | extracted preamp, strongarm |
-| hold_step | held bias 200 ns after a warm release against its value before entry, the preamp on it and the input common mode at 0.2 or 0.6 V or moved between them in the sleep, and the excursion within 200 ns of the switch closing; the worse | at most 5 | 1.0494 | mV | ff_hot | 0.8783 | 1.0494 | met on the schematic | extracted preamp, strongarm |
+| hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.2766 | mV | ff_hot temp=85 | 0.1582 | 0.2766 | met on the schematic | extracted preamp, strongarm |
+| hold_step | held bias 200 ns after a warm release against its value before entry, the preamp on it and the input common mode at 0.2 or 0.6 V or moved between them in the sleep, and the excursion within 200 ns of the switch closing; the worse | at most 5 | 1.0168 | mV | ff_hot | 0.8514 | 1.0168 | met on the schematic | extracted preamp, strongarm |
 | bias_loop_gain | gain around the generator's positive-feedback loop at its operating point, from the small-signal conductance seen at vbp_gen | at most 1 | 0.46473 | A/A | ff_hot temp=-40 | 0.44952 | 0.46473 | met on the schematic | schematic |
-| preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1228 | V/V | ff_hot cm=0.2 | 7.1228 | 10.343 | met on the schematic | extracted preamp, strongarm |
-| preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08123 | mV | ss_cold cm=0.6 | 0.049335 | 0.08123 | met on the schematic | extracted preamp, strongarm |
-| preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 21.375 | ns | ss_cold cm=0.6 | 13.048 | 21.375 | met on the schematic | extracted preamp, strongarm |
-| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.106 | ns | ss_cold | 0.907 | 1.106 | met on the schematic | extracted preamp, srlatch, strongarm |
+| preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1229 | V/V | ff_hot cm=0.2 | 7.1229 | 10.343 | met on the schematic | extracted preamp, strongarm |
+| preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08076 | mV | ss_cold cm=0.6 | 0.049115 | 0.08076 | met on the schematic | extracted preamp, strongarm |
+| preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 23.061 | ns | ss_cold cm=0.6 | 13.971 | 23.061 | met on the schematic | extracted preamp, strongarm |
+| recovery_errors | wrong or missing decisions of the core (StrongARM resolved before the falling edge, and the flop's capture) for 1 mV of either sign right after 400 mV or 100 mV of the other sign, after 100 mV of the same sign, and after 0 V or 50 uV that follow 100 mV, with the 400 mV and 100 mV decisions themselves, each input moving at the falling edge through 2 kOhm | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
+| recovery_time | worst delay from clk to out, both at half the supply, of the 1 mV decisions of the recovery bench that move out | at most 5 | 1.285 | ns | ss_cold cm=0.6 | 1.006 | 1.285 | met on the schematic | extracted preamp, srlatch, strongarm |
+| sar_errors | wrong or missing decisions of the core in three 10-bit conversions back to back, residues from an ideal DAC of 1 V differential full scale with inputs 1 mV from the 255/256 and 767/768 transitions and 1.2 mV below the 511/512 transition. Residues under 1 mV are not judged. | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
+| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.137 | ns | ss_cold | 0.948 | 1.137 | met on the schematic | extracted preamp, srlatch, strongarm |
 <!-- results comparator: end -->
 
 The offset sigma of the schematic core, for comparison with the extracted figure above:
@@ -83,24 +86,24 @@ not drawn, these benches bias the preamp from one tail unit and a poly resistor 
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 23:05 UTC on commit 33cc892, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| preamp_gain_drawn | small-signal differential gain of the drawn preamp from a bench bias of about 5 uA a unit, loaded by the drawn StrongARM in precharge, inputs through 2 kOhm | at least 4 | 6.0461 | V/V | fs_hot cm=0.2 | 6.0461 | 10.608 | met | extracted preamp, strongarm |
-| preamp_gain_fs | gain of the drawn preamp at fs, 85 C, 1.7 V and 0.2 V of input common mode | at least 4 | 6.0461 | V/V | fs_hot cm=0.2 | 6.0461 | 6.0461 | met | extracted preamp, strongarm |
-| strongarm_decision | latch clock edge to a full-swing output difference of the drawn StrongARM, 1 mV at the preamp's input of either sign, loaded by the SR latch | at most 2.5 | 0.8593 | ns | fs_hot cm=0.2 vdd=1.7 | 0.37943 | 0.8593 | met | extracted preamp, srlatch, strongarm |
-| srlatch_delay | StrongARM output crossing half the supply to out crossing half the supply, drawn SR latch loaded by the flop and 10 fF | at most 1 | 0.4964 | ns | ss_cold vdd=1.7 | 0.3558 | 0.4964 | met | extracted preamp, srlatch, strongarm |
+| preamp_gain_drawn | small-signal differential gain of the drawn preamp from a bench bias of about 5 uA a unit, loaded by the drawn StrongARM in precharge, inputs through 2 kOhm | at least 4 | 6.0462 | V/V | fs_hot cm=0.2 | 6.0462 | 10.608 | met | extracted preamp, strongarm |
+| preamp_gain_fs | gain of the drawn preamp at fs, 85 C, 1.7 V and 0.2 V of input common mode | at least 4 | 6.0462 | V/V | fs_hot cm=0.2 | 6.0462 | 6.0462 | met | extracted preamp, strongarm |
+| strongarm_decision | latch clock edge to a full-swing output difference of the drawn StrongARM, 1 mV at the preamp's input of either sign, loaded by the SR latch | at most 2.5 | 0.93726 | ns | fs_hot cm=0.2 vdd=1.7 | 0.42344 | 0.93726 | met | extracted preamp, srlatch, strongarm |
+| srlatch_delay | StrongARM output crossing half the supply to out crossing half the supply, drawn SR latch loaded by the flop and 10 fF | at most 1 | 0.521 | ns | ss_cold vdd=1.7 | 0.365 | 0.521 | met | extracted preamp, srlatch, strongarm |
 <!-- results core: end -->
 
 <!-- layout core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 23:05 UTC on commit 33cc892, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, verdict SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| preamp | 1369.0 um2 | 221.7 fF |
-| srlatch | 132.8 um2 | 34.4 fF |
-| strongarm | 145.1 um2 | 27.3 fF |
+| preamp | 1445.8 um2 | 225.0 fF |
+| srlatch | 143.9 um2 | 35.9 fF |
+| strongarm | 212.3 um2 | 42.6 fF |
 <!-- layout core: end -->
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending` with their best
@@ -202,34 +205,36 @@ the SR latch is mirror-symmetric, set and reset sides alike. Areas and extracted
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of its rows.
 
 <!-- benches comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-24 23:24 UTC on commit 33cc892, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/comparator.toml` of 2026-12-25 06:15 UTC on commit 1e904d2, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 55.4 min | 9.6 min |
-| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 10.2 min | 1.4 min |
-| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 36.0 min | 0.8 min |
-| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 4.3 min | 0.8 min |
-| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 14.1 min | 3.0 min |
-| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 4.4 min | 1.5 min |
-| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 13.4 min | 4.7 min |
-| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 1.1 min | 0.3 min |
-| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.4 min | 0.1 min |
-| restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.1 min | 0.0 min |
-| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 1.8 min | 0.3 min |
-| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 3.4 min | 1.2 min |
-| logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.4 min | 0.4 min |
-| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.5 min | 2.5 min |
+| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 22.0 min | 3.8 min |
+| decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 4.4 min | 0.7 min |
+| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 15.3 min | 0.4 min |
+| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 1.6 min | 0.3 min |
+| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 4.9 min | 0.8 min |
+| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 2.3 min | 0.8 min |
+| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 8.3 min | 2.9 min |
+| startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 0.4 min | 0.1 min |
+| preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.2 min | 0.0 min |
+| restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.0 min | 0.0 min |
+| hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 0.7 min | 0.1 min |
+| recovery | Overdrive recovery of the core: 1 mV decisions right after 400 mV, 100 mV, 0 V and 50 uV | recovery_errors, recovery_time | 6 | 2.9 min | 0.5 min |
+| sar | Three 10-bit SAR conversions on the core, residues of an ideal DAC moving in at each falling edge | sar_errors | 6 | 2.4 min | 0.4 min |
+| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 2.0 min | 0.7 min |
+| logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.2 min | 0.2 min |
+| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 1.3 min | 1.3 min |
 <!-- benches comparator: end -->
 
 <!-- benches core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-24 23:05 UTC on commit 33cc892, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.5 min | 0.1 min |
-| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 16.2 min | 2.2 min |
-| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 2.1 min | 0.6 min |
+| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.2 min | 0.1 min |
+| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 6.4 min | 0.8 min |
+| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 0.8 min | 0.2 min |
 <!-- benches core: end -->
 
 ### Simulator tolerance
@@ -276,15 +281,15 @@ Records too long for CI are make targets whose results are kept in `doc/records/
 made them.
 
 <!-- record sar: start -->
-A 10-bit SAR conversion of a slow ramp was run on the real-number model of the comparator with the parameters that the model bench fitted at tt (`signoff sim signoff/comparator.toml model --corner tt`, run by the same target), from `make sar-record` of 2026-12-24 15:41 UTC on commit 8a9e0f5 with local changes. The testbench (model/sar_bench.sv) converts 66560 ramp steps of 0.0156 LSB from 10 bits of 0.9766 mV (1000 mV differential full scale), 11 clock cycles a conversion at 20 MHz, in bursts of 16 conversions with 2 us of power-down between them, so every burst starts from a held-bias wake-up of the sequencer RTL.
+A 10-bit SAR conversion of a slow ramp was run on the real-number model of the comparator with the parameters that the model bench fitted at tt (`signoff sim signoff/comparator.toml model --corner tt`, run by the same target), from `make sar-record` of 2026-12-25 06:01 UTC on commit 84dcd13 with local changes. The testbench (model/sar_bench.sv) converts 66560 ramp steps of 0.0156 LSB from 10 bits of 0.9766 mV (1000 mV differential full scale), 11 clock cycles a conversion at 20 MHz, in bursts of 16 conversions with 2 us of power-down between them, so every burst starts from a held-bias wake-up of the sequencer RTL.
 
 | Parameter of the model at tt | Value |
 |---|---|
-| t0 | 0.9216 ns |
-| tau | 12.49 ps |
+| t0 | 0.9543 ns |
+| tau | 16.94 ps |
 | v0 | 1 mV |
 | offset sigma | 2.999 mV |
-| noise | 0.1664 mV rms |
+| noise | 0.1665 mV rms |
 | seed | 1 |
 
 | Result | Value |
@@ -298,12 +303,24 @@ A 10-bit SAR conversion of a slow ramp was run on the real-number model of the c
 | Conversions more than 1 LSB from that median error | 0 of 66560 |
 | Conversions with ready low during a decision | 0 |
 
-DNL and INL use the endpoint fit, with each transition level taken from the number of ramp steps below it. The offset is the single draw of the model's offset from its sigma with the seed above, so it moves every code by the same amount and does not enter the DNL or INL. What is left in them is the comparator noise, sampled afresh at each decision, and the resolution of the ramp (0.0156 LSB). A decision is lost, and out holds, only where the decision time passes the half clock period, below 1e-837 mV of input with these parameters.
+DNL and INL use the endpoint fit, with each transition level taken from the number of ramp steps below it. The offset is the single draw of the model's offset from its sigma with the seed above, so it moves every code by the same amount and does not enter the DNL or INL. What is left in them is the comparator noise, sampled afresh at each decision, and the resolution of the ramp (0.0156 LSB). A decision is lost, and out holds, only where the decision time passes the half clock period, below 1e-616 mV of input with these parameters.
 
-This record covers the comparator alone. The DAC is an ideal binary-weighted array, and the record includes no capacitor mismatch, kT/C noise, sampling switch, reference settling or input source, and no transistor simulation. The model carries no hysteresis or memory from one decision to the next.
+This record covers the comparator alone. The DAC is an ideal binary-weighted array, and the record includes no capacitor mismatch, kT/C noise, sampling switch, reference settling or input source, and no transistor simulation. The model carries no hysteresis or memory from one decision to the next. Inside the input timing window the drawn core has none to speak of either, because its equaliser starts every input from zero difference (memory_ps of the model bench), and the transistor SAR bench checks three conversions on the drawn core at every corner (row sar_errors).
 <!-- record sar: end -->
 
 <!-- record input_window: start -->
+Input timing window of the core, from `make input-window` of 2026-12-25 06:04 UTC on commit 0ac29a7, with the drawn blocks extracted: preamp, strongarm, srlatch. The window bench (benches/window.sp) feeds +500, -1, -500 and +1 mV twice through 2 kOhm a side, each step starting the given delay after the falling edge before its rising edge with a 200 ps ramp, and judges all eight decisions from the flop. The margin is the differential at the preamp's load nodes at the rising edge of the 1 mV decisions, signed so that a right decision is positive, at its worst over the four. Delays swept: 0, 2, 4, 6, 8, 9, 10, 11, 12, 13, 14 ns.
+
+| Corner | Common mode (V) | Longest delay decided right (ns) | Margin there (mV) | First delay with a wrong decision (ns) | Margin at delay 0 (mV) |
+|---|---|---|---|---|---|
+| ff_hot | 0.2 | 9 | 6.99 | 10 | 7.15 |
+| ff_hot | 0.6 | 9 | 7.36 | 10 | 7.58 |
+| ss_cold | 0.2 | 11 | 6.13 | 12 | 9.31 |
+| ss_cold | 0.6 | 11 | 5.28 | 12 | 9.20 |
+| tt | 0.2 | 10 | 5.41 | 11 | 8.42 |
+| tt | 0.6 | 10 | 4.85 | 11 | 8.43 |
+
+Every decision was right with the step starting up to 9 ns after the falling edge, at every corner and common mode swept. Written by `make input-window` (scripts/record_window.py); do not edit it by hand.
 <!-- record input_window: end -->
 
 The systematic offset of the core, with mismatch off at tt, is recorded by `make offset-systematic`
