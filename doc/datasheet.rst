@@ -381,24 +381,26 @@ named below with its date and commit. The drawn cells were extracted in every ru
    A warm wake after 5 us of power-down at 85 C and 0.2 V of common mode. ready rises at the first
    falling edge after the release and the first decision follows 75 ns after it. The held bias
    steps back by 17 mV at the release, undoing the step that the preamplifier's power-down put on it
-   at entry. Wakeup bench, 2026-12-24 15:32 UTC, commit fbc519f with local changes.
+   at entry. Wakeup bench, 2026-12-25 06:26 UTC, commit 92801f0.
 
 .. figure:: plots/wake_cold.png
 
    A cold start, with the held node starting at vdd and at vss. The generator charges the hold
    capacitor within 0.2 us of the release, and ready rises N_COLD = 12 cycles after it, 0.675 us
-   to the first decision. Coldstart bench, 2026-12-24 15:33 UTC, commit fbc519f with local changes.
+   to the first decision. Coldstart bench, 2026-12-25 06:27 UTC, commit 92801f0 with the new warm-wake
+   picture as its local change.
 
 .. figure:: plots/offset.png
 
-   Input offset of 30 fixed-seed mismatch samples at each common mode (sigma 2.81 and 2.82 mV).
-   Offset bench, 2026-12-24 16:21 UTC, commit fbc519f with local changes.
+   Input offset of 30 fixed-seed mismatch samples at each common mode (sigma 2.82 mV at both).
+   Offset bench, 2026-12-25 06:28 UTC, commit 92801f0 with the new wake pictures as its local
+   changes.
 
 .. figure:: plots/decision_time.png
 
    Decision time from the clock edge to out against the input difference, for the extracted core
-   and for the model with the parameters fitted at 10 and 100 mV. Model bench, 2026-12-24 16:25
-   UTC, commit a688ece with local changes.
+   and for the model with the parameters fitted at 10 and 100 mV. Model bench, 2026-12-25 06:29
+   UTC, commit 92801f0 with the new wake and offset pictures as its local changes.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ import sys
 
 import numpy
 
-from decisions import HELD, BadInput, read_raw, vector
+from decisions import HELD, BadInput, crossings, read_raw, vector
 
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
 
@@ -83,7 +83,12 @@ def warm(run, image, release_ns):
         raise BadInput(f"{run}: no wakeup run at tt")
     folder = folders[0]
     wave = read_raw(folder / "wakeup.raw")
-    start = release_ns * 1e-9
+    pd = vector(wave, "pd")
+    releases = crossings(vector(wave, "time"), pd, float(numpy.median(vector(wave, "vdd"))) / 2, rising=False)
+    near = releases[numpy.abs(releases - release_ns * 1e-9) < 5e-9]
+    if len(near) != 1:
+        raise BadInput(f"{folder}: no single release of pd within 5 ns of {release_ns:g} ns")
+    start = float(near[0])
     where = re.sub(r"([a-z]+)_([-0-9.]+)_?", r"\1=\2 ", folder.name[3:]).strip()
     figure = wake_figure([("", window(wave, start - 50e-9, start + 350e-9), "-")],
                          f"Warm wake after 5 us of power-down, tt {where}", "ns", 1e9, start)
@@ -120,7 +125,8 @@ def offsets(run):
 def sigmas(run):
     """The offset_sigma rows of the run's values.csv, by common mode."""
     path = pathlib.Path(run, "spec", "values.csv")
-    rows = [row for row in csv.DictReader(path.open(newline="")) if row["row"] == "offset_sigma"]
+    with path.open(newline="") as table:
+        rows = [row for row in csv.DictReader(table) if row["row"] == "offset_sigma"]
     found = {}
     for row in rows:
         match = re.search(r"cm=([0-9.]+)", row["where"])
@@ -189,7 +195,7 @@ def decision(run, image):
     return caption(image, run, f"{len(rows)} input sizes")
 
 
-PLOTS = {"warm": lambda run, image: warm(run, image, 8026),
+PLOTS = {"warm": lambda run, image: warm(run, image, 6526),
          "cold": lambda run, image: cold(run, image, 1.5),
          "offset": offset,
          "decision": decision}
