@@ -289,6 +289,12 @@ Mismatch samples in a scratch configuration
    `signoff sim` run mismatch samples for every bench unless it is given --samples 0. The first
    fs_hot runs of the equaliser study were such samples and were run again.
 
+Warm-wake picture of a sleep
+   The datasheet's warm-wake picture was drawn around a fixed release time. When the wakeup bench's
+   sleeps were shortened, its releases moved, and the next redraw showed 400 ns of sleep with pd
+   high throughout. The picture now finds the release from pd's falling edge near the time asked
+   for and stops if there is not exactly one.
+
 Model, logic and flow
 ---------------------
 
