@@ -10,7 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from decisions import BadInput, crossings, read_raw, sample, vector  # noqa: E402
+from decisions import BadInput, crossings, read_figure, read_raw, sample, vector  # noqa: E402
 
 PERIOD = 50e-9
 COMMON_MODE = 0.4
@@ -187,20 +187,6 @@ def error_pct(core, model):
     if not signs or set(core) != set(model):
         raise BadInput("core and model decision times are not given for the same signs")
     return max(abs(model[sign] - core[sign]) / core[sign] * 100 for sign in signs)
-
-
-def read_figure(text, name):
-    """The number of the last line 'name = number' in a simulator's output."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if not found:
-        raise BadInput(f"no line '{name} = number' in the output")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BadInput(f"'{name} = {found[-1]}' is not a number")
-    if not math.isfinite(value):
-        raise BadInput(f"'{name} = {found[-1]}' is not finite")
-    return value
 
 
 def model_decisions(text):

@@ -4,6 +4,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy
@@ -57,6 +58,22 @@ def vector(wave, name):
     if name not in wave:
         raise BadInput(f"the waveforms have no vector {name} (they have {', '.join(sorted(wave))})")
     return wave[name]
+
+
+# printed figures
+
+def read_figure(text, name):
+    """The number of the last line 'name = number' in a simulator's output."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise BadInput(f"no line '{name} = number' in the output")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise BadInput(f"'{name} = {found[-1]}' is not a number")
+    if not math.isfinite(value):
+        raise BadInput(f"'{name} = {found[-1]}' is not finite")
+    return value
 
 
 # signal helpers

@@ -2,33 +2,15 @@
 """Records the core's input timing window from a `signoff sim ... window` sweep of the step delay."""
 
 import datetime
-import math
 import pathlib
 import re
 import sys
 
+from decisions import BadInput, read_figure
 from model_offset import git
 
 DRAWN = ("preamp", "strongarm", "srlatch")
 FOLDER = re.compile(r"^(?P<corner>\w+?)_cm_(?P<cm>[0-9.]+)_delay_(?P<delay>[0-9.]+)n?$")
-
-
-class BadInput(Exception):
-    pass
-
-
-def figure(text, name):
-    """The number of the last line 'name = number' of a run's log."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if not found:
-        raise BadInput(f"no line '{name} = number'")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BadInput(f"'{name} = {found[-1]}' is not a number")
-    if not math.isfinite(value):
-        raise BadInput(f"'{name} = {found[-1]}' is not finite")
-    return value
 
 
 def extracted(cells):
@@ -52,8 +34,8 @@ def read_runs(folder):
         except OSError as problem:
             raise BadInput(f"{run.name}: {problem}")
         try:
-            errors = figure(text, "window_errors")
-            margin = figure(text, "window_margin_mv")
+            errors = read_figure(text, "window_errors")
+            margin = read_figure(text, "window_margin_mv")
         except BadInput as problem:
             raise BadInput(f"{run.name}: {problem}")
         if errors < 0 or errors != int(errors):
