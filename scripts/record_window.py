@@ -8,14 +8,9 @@ import sys
 
 from decisions import BadInput, read_figure
 from model_offset import git
+from systematic_offset import BLOCKS, extracted_blocks
 
-DRAWN = ("preamp", "strongarm", "srlatch")
 FOLDER = re.compile(r"^(?P<corner>\w+?)_cm_(?P<cm>[0-9.]+)_delay_(?P<delay>[0-9.]+)n?$")
-
-
-def extracted(cells):
-    """The drawn blocks that a run's netlist holds as Magic extractions."""
-    return [block for block in DRAWN if re.search(rf"^\* {block}, extracted by Magic", cells, re.MULTILINE)]
 
 
 def read_runs(folder):
@@ -30,10 +25,10 @@ def read_runs(folder):
             raise BadInput(f"{run.name}: not a run folder of corner, cm and delay")
         try:
             text = (run / "run.log").read_text()
-            cells = (run / "cells.spice").read_text()
         except OSError as problem:
             raise BadInput(f"{run.name}: {problem}")
         try:
+            extracted = extracted_blocks(run / "cells.spice")
             errors = read_figure(text, "window_errors")
             margin = read_figure(text, "window_margin_mv")
         except BadInput as problem:
@@ -41,7 +36,8 @@ def read_runs(folder):
         if errors < 0 or errors != int(errors):
             raise BadInput(f"{run.name}: {errors} is not a count of decisions")
         runs.append({"name": run.name, "corner": match["corner"], "cm": float(match["cm"]), "delay": float(match["delay"]),
-                     "errors": int(errors), "margin": margin, "extracted": extracted(cells)})
+                     "errors": int(errors), "margin": margin,
+                     "extracted": [block for block in BLOCKS if block in extracted]})
     if not runs:
         raise BadInput(f"{folder}: no runs")
     return runs

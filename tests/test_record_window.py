@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import record_window  # noqa: E402
 
 CELLS = "* preamp, extracted by Magic\n* strongarm, extracted by Magic\n* srlatch, extracted by Magic\n"
+SCHEMATIC_LATCHES = "* preamp, extracted by Magic\n* strongarm\n* srlatch\n"
 
 
 class Runs(unittest.TestCase):
@@ -59,8 +60,13 @@ class Runs(unittest.TestCase):
         self.assertIsNone(row["longest"])
 
     def test_schematic_blocks_are_named(self):
-        self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, cells="* preamp, extracted by Magic\n")
+        self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, cells=SCHEMATIC_LATCHES)
         self.assertEqual(record_window.read_runs(self.folder)[0]["extracted"], ["preamp"])
+
+    def test_missing_block_netlist_fails(self):
+        self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, cells="* preamp, extracted by Magic\n* srlatch\n")
+        with self.assertRaises(record_window.BadInput):
+            record_window.read_runs(self.folder)
 
     def test_missing_or_garbled_fails(self):
         cases = ["window_margin_mv = 3\n", "window_errors = 0\n", "window_errors = 0\nwindow_margin_mv = nan\n",
