@@ -28,8 +28,8 @@ Xpd_drv vdrv 0 low_src pd logic_driver
 
 * residues of an ideal SAR whose earlier decisions were right
 * The ADC's DAC lies outside the macro, so the bench assumes an ideal one of 1 V differential full
-* scale. Its conversions sit 1 mV from the 255/256 and 767/768 transitions, so a residue of 249 mV
-* is followed by one of 1 mV and the other sign.
+* scale. Two conversions sit 1 mV from the 255/256 and 767/768 transitions, so a residue of 249 mV
+* is followed by one of 1 mV and the other sign; the third sits 1.2 mV below the 511/512 transition.
 Xsequence vin sar_input
 Vcm cm 0 {cm}
 Xin vin cm inp inn input_source

@@ -268,7 +268,7 @@ from the window bench written for the datasheet's input timing.
    * - 23
      - 1 mV right after 100 mV of the other sign, input moving at the falling edge through 2 kOhm:
        4 to 8 of 8 decisions wrong on the drawn core at tt and ss, -40 C, at both common modes, and
-       2 to 4 of 85 in complete 10-bit conversions. The preamp's load saturates at about 0.6 V
+       2 to 4 of 85 in complete 10-bit conversions (review runs on fc88812). The preamp's load saturates at about 0.6 V
        across load_p and load_n and, drawn, takes about 35 ns to cross zero at ss, -40 C.
      - breaks function inside a SAR
      - An nfet_01v8 equaliser (0.7/0.15) across load_p and load_n, closed by a NAND of the
@@ -277,28 +277,30 @@ from the window bench written for the datasheet's input timing.
        and the recovering 1 mV decisions took 1.29 ns at worst.
      - recovery bench (rows recovery_errors and recovery_time), SAR bench (row sar_errors); a
        scratch copy of the recovery bench with the equaliser held off decided 4 of 4 recovering
-       decisions wrong at ss, -40 C on the drawn core
+       decisions wrong at ss, -40 C on the drawn core (on e186f08)
    * - 24
      - With mismatch off the drawn core's trip point sat 287 uV from the schematic's at tt (preamp
        alone 107, StrongARM 41, SR latch 70 uV). vbp coupled 2.1 fF to the tail bus, the StrongARM's
        input straps differed (2.79 against 2.25 fF), bleed_gate coupled to one side of the outputs
-       (1.25 against 0.01 fF) and load_p and load_n saw 5.2 fF to each other.
+       (1.25 against 0.01 fF) and load_p and load_n saw 5.2 fF to each other (the cells of fc88812
+       extracted one at a time).
      - margin
      - The differential nets are routed as pairs with equal neighbours, bleed_gate runs up the
        axis, a vss shield separates the load lines, the StrongARM's straps are balanced and the SR
        latch's pd inverter wiring is mirrored. vbp against the tail stays at 2.09 fF, most of it
        inside the six tail units, where it is common to both sides. q and q_b of the SR latch still
        differ by 0.8 fF and the output driver's gate, worth 2 uV. Each block alone now adds 2 to
-       6 uV, and the whole drawn core 53 uV, against a random sigma of 2.8 mV.
-     - ``make offset-systematic`` (systematic offset record, before on fc88812 and after); the
+       6 uV, and the whole drawn core 53 uV (on fb04ed8), against a random sigma of 2.8 mV.
+     - ``make offset-systematic`` (systematic offset record, before on fc88812 and after on
+       fb04ed8); the
        core's DRC, LVS and extraction in signoff/core.toml
    * - 25
      - An input at the trip point leaves the StrongARM undecided for longer than usual, so the
        equaliser does not close in that cycle and the next input starts from what the preamp holds.
      - none
      - None needed. The equaliser only closes on a decision and the precharge clears the
-       StrongARM regardless. In every run the StrongARM resolved 0 V and 50 uV within 0.7 to 1 ns,
-       and the 1 mV decision after each was right.
+       StrongARM regardless. In every recovery run on e186f08, schematic and drawn, the StrongARM
+       resolved 0 V and 50 uV within 0.7 to 1 ns, and the 1 mV decision after each was right.
      - recovery bench (0 V and 50 uV after 100 mV, each followed by 1 mV of both signs)
    * - 26
      - In sleep and on the first edge after a wake the preamp settles from amp_pd, not from an
@@ -306,15 +308,16 @@ from the window bench written for the datasheet's input timing.
        sleep and short the first decision after a wake.
      - none
      - The drive is a NAND of the outputs, so the precharged StrongARM keeps eq low in sleep (under
-       6 uV in a scratch run at four corners). pd during an evaluation lets eq fall 9 to 12 ns later,
-       while the preamp is off.
+       6 uV in a scratch run at four corners on 5cb205a). pd during an evaluation lets eq fall 9 to
+       12 ns later in the same runs, while the preamp is off.
      - function bench (pd at several points of a cycle), wakeup row, both with the equaliser
    * - 27
      - The equaliser's channel charge and its mismatch leave a residue at load_p and load_n when it
        opens, and the step couples back to the inputs through the pair's Cgd into 2 kOhm.
      - margin
      - A switch no wider than the residue needs and no dummy half: its charge is under 1 fC and
-       lands alike on both nodes. Drawn, the kick at the inputs is 20 to 32 uV of difference, and
+       lands alike on both nodes. Drawn, the kick at the inputs was 20 to 32 uV of difference in the
+       equaliser study on 0e7302e, and
        the residue at the next edge was 0.3 uV at worst in the CI run of 1e904d2.
      - eq_residue_mv of the recovery bench (the difference left at the next rising edge after an
        equalised cycle with 0 V in); offset_sigma and the systematic offset record, both with the
@@ -323,11 +326,12 @@ from the window bench written for the datasheet's input timing.
      - The first equaliser opened with the StrongARM's precharge, at the falling edge. The ADC moves
        its DAC only after its flop has taken out at that edge, and an old input that outlasted the
        opening by about 1 ns saturated the preamp again: 500 mV, then 1 mV of the other sign with
-       its step 2 ns after the falling edge, gave four wrong decisions at ss, -40 C.
+       its step 2 ns after the falling edge, gave four wrong decisions at ss, -40 C (window bench
+       on the schematic core of 1362f68).
      - breaks function inside a SAR
      - A release delay in the StrongARM's drive (a 0.42/7.8 nfet into a 50 fF MOS capacitor)
-       keeps the equaliser closed 9.8 to 12.8 ns past the falling edge on the drawn cell, so the
-       input may move during that time.
+       keeps the equaliser closed 9.8 to 12.8 ns past the falling edge on the drawn cell (scratch
+       runs on 5cb205a), so the input may move during that time.
      - window bench (``make input-window``, input timing window record); the window in the
        datasheet
 

@@ -88,6 +88,14 @@ SR latch metastable from the operating point
    ff, 85 C, and an initial condition on out alone does not set it (out moved 0.02 ns into the run).
    Every bench now sets the latch's two nodes with an initial condition.
 
+Release delay stretched at ss, -40 C
+   As first sized, the release delay was 1.27 times longer at ss, -40 C than at ff, 85 C (9.4
+   against 12.0 ns, schematic, on 6061df1), which took time from the preamp where it is slowest.
+   The inverter that reads the slow node had an hvt pfet, which hardly turns on at ss, -40 C and
+   1.7 V, so it tripped late. With standard-threshold pfets in the two inverters that are on in
+   sleep and the reading inverter's nfet doubled, the ratio is 1.15 (9.2 against 10.5 ns, on
+   5cb205a).
+
 Sequencer and clock gate
 ------------------------
 
@@ -142,7 +150,12 @@ Rule faults met on the way
    sat 0.205 um from the p-tap (licon.9 with psdm.5a needs 0.235 um). Each was moved or given a
    landing pad. In the preamp's redraw a load gate line brought its via pads 0.085 um from the
    pair's p-ring (met1.2), and the metal3 pads of bleed_gate's via stack were below the minimum
-   area (met3.6); the line moved by 0.1 um and the pads grew to 0.5 by 0.5 um.
+   area (met3.6); the line moved by 0.1 um and the pads grew to 0.5 by 0.5 um. The StrongARM's
+   release delay met five more: the long gate's contact pad 5 nm from its poly end (poly.2), the
+   generated pfet's n-well 0.31 um below its diffusion (diff/tap.9), gate contacts too near the pfet
+   diffusion (licon.9 with psdm.5a), the n-tap implant merging with the capacitor's (nsdm.2) and
+   the tap contacts' local-interconnect enclosure (li.5). The pfet row was raised, the poly bridge
+   widened and the tap shortened.
 
 Equaliser NAND against the StrongARM's balance
    The NAND that drives the equaliser hangs on outp and outn. As first drawn (b12f170) it moved the
@@ -151,6 +164,9 @@ Equaliser NAND against the StrongARM's balance
    a metal2 plate that makes up inn's shorter strap brought it to +3.9 uV (daef042). The plate's
    length is tuned: the offset moves about 0.75 mV for each fF of difference between the input
    straps.
+   The release delay's first vdd feed, at x = 2.0, put 56 aF more on outn than on outp and moved
+   the offset to +5.9 uV (a scratch run before 5cb205a). The feed now rises at x = 3.4 with a mirror
+   image at x = -3.4, and the StrongARM alone is back at +3.9 uV.
 
 Magic scripts that stopped or wrote empty cells
    A Tcl error stops Magic's script without writing any view and without a failing exit code, so the

@@ -324,7 +324,8 @@ Every decision was right with the step starting up to 9 ns after the falling edg
 <!-- record input_window: end -->
 
 The systematic offset of the core, with mismatch off at tt, is recorded by `make offset-systematic`
-in `doc/records/systematic_offset.md`, before the layout repairs (on fc88812) and after them. With
+in `doc/records/systematic_offset.md`, before the layout repairs (on fc88812) and after them (on fb04ed8, with a model comment as its
+local change). With
 all three drawn cells extracted the trip point moved from 287 uV to 53 uV away from the schematic's
 (the worse common mode), and each cell alone now adds 2 to 6 uV against 41 to 107 uV before.
 
