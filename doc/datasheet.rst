@@ -94,11 +94,36 @@ The window comes from ``make input-window`` (benches/window.sp) with the drawn c
 500 mV, then 1 mV of the other sign, then -500 and +1 mV, each step starting the given delay after
 the falling edge with a 200 ps ramp through 2 kOhm a side. Every decision was right up to 9 ns at
 ff, 1.9 V, 85 C, up to 10 ns at tt and up to 11 ns at ss, 1.7 V, -40 C, at both common modes (input
-timing window record, run on commit 0ac29a7). The
-equaliser's opening was read in scratch copies of the window bench that also measure eq, on commit
-5cb205a with every drawn cell extracted. The recovery and SAR benches hold the same behaviour at
-every corner with the step at the falling edge (rows recovery_errors, recovery_time and sar_errors
-below). The model carries no memory of the last input, which is right only inside this window.
+timing window record, run on commit 0ac29a7). The equaliser's opening was read in scratch copies
+of the window bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
+
+With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
+every corner and both common modes. They are the project's own rows, beyond the specification's,
+and these figures are from the CI run of commit 1e904d2 with the drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - What it counts
+     - Limit
+     - Worst
+   * - recovery_errors
+     - wrong decisions for 1 mV right after 400 or 100 mV of the other sign, after 100 mV of the
+       same sign, and after 0 V or 50 uV that follow 100 mV
+     - 0
+     - 0
+   * - recovery_time
+     - clock to out of those 1 mV decisions
+     - 5 ns
+     - 1.285 ns (ss_cold)
+   * - sar_errors
+     - wrong decisions in three 10-bit conversions from an ideal 1 V DAC near the 255/256, 511/512
+       and 767/768 transitions (residues under 1 mV not judged)
+     - 0
+     - 0
+
+The model carries no memory of the last input, which is right only inside this window.
 
 States
 ------
