@@ -17,6 +17,7 @@ include mk/races.mk
 include mk/plots.mk
 include mk/window.mk
 include mk/offset_systematic.mk
+include mk/hold_time.mk
 
 build: sequencer layout
 

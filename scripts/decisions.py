@@ -193,16 +193,42 @@ def report(bench, waves):
         lines += [(f"cold_{start}_us", found[0] * 1e6) for start, found in times.items() if found[0] is not None]
         lines += [(f"held_start_{start}_v", float(waves[f"coldstart_{start}"][HELD][0])) for start in times if HELD in waves[f"coldstart_{start}"]]
         return lines + ([("coldstart_us", max(found[0] for found in times.values()) * 1e6)] if lines[0][1] == 0 else [])
+    if bench == "holdtime":
+        wave = waves["holdtime"]
+        vdd = _vdd(wave)
+        times = wake_times(wave, vdd)
+        if len(times) != 1:
+            raise BadInput("the hold-time run must time one release")
+        sleep = sleep_droop(wave, vdd)
+        lines = [("wake_errors", int(times[0] is None)), ("sleep_ms", sleep["sleep"] * 1e3), ("droop_mv", sleep["droop"] * 1e3)]
+        return lines + ([("wake_ns", times[0] * 1e9)] if times[0] is not None else [])
     raise BadInput(f"unknown bench {bench}")
 
 
+def sleep_droop(wave, vdd):
+    """Length of the timed sleep (entry to release) and the held node's fall over it, counted from
+    DROOP_START after entry, so that the step at isolation is left out."""
+    time = vector(wave, "time")
+    pd, held = vector(wave, "pd"), vector(wave, HELD)
+    timed = vector(wave, "measure") > 0.5
+    entries = crossings(time, pd * timed, vdd / 2, True)
+    releases = crossings(time, pd * timed, vdd / 2, False)
+    if len(entries) != 1 or len(releases) != 1 or releases[0] < entries[0] + 2 * DROOP_START:
+        raise BadInput("the timed part must hold one sleep longer than twice the settling time")
+    start = sample(time, held, entries[0] + DROOP_START)
+    end = sample(time, held, releases[0] - 1e-9)
+    return {"sleep": releases[0] - entries[0], "droop": abs(end - start)}
+
+
+DROOP_START = 200e-9
 HELD = "xdut.xcore.vbp_held"
-FILES = {"function": ["function"], "wakeup": ["wakeup"], "coldstart": ["coldstart_hi", "coldstart_lo"]}
+FILES = {"function": ["function"], "wakeup": ["wakeup"], "coldstart": ["coldstart_hi", "coldstart_lo"],
+         "holdtime": ["holdtime"]}
 
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: decisions.py function|wakeup|coldstart [FOLDER]", file=sys.stderr)
+        print("usage: decisions.py function|wakeup|coldstart|holdtime [FOLDER]", file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:

@@ -56,17 +56,17 @@ def read_run(log):
     return figures
 
 
-def extracted_blocks(cells):
-    """The drawn blocks that a run simulated from their extracted netlists, from its cells.spice."""
+def extracted_blocks(cells, blocks=BLOCKS):
+    """The blocks that a run simulated from their extracted netlists, from its cells.spice."""
     cells = pathlib.Path(cells)
     if not cells.is_file():
         raise BadInput(f"{cells}: no such file")
     headers = re.findall(r"^\* (\w+)(, extracted by Magic)?$", cells.read_text(errors="replace"), re.MULTILINE)
-    found = {name: bool(extracted) for name, extracted in headers if name in BLOCKS}
-    missing = [block for block in BLOCKS if block not in found]
+    found = {name: bool(extracted) for name, extracted in headers if name in blocks}
+    missing = [block for block in blocks if block not in found]
     if missing:
         raise BadInput(f"{cells}: no netlist of {', '.join(missing)}")
-    return {block for block in BLOCKS if found[block]}
+    return {block for block in blocks if found[block]}
 
 
 def case_blocks(case):

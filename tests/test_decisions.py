@@ -153,6 +153,36 @@ class WakeUp(unittest.TestCase):
         self.assertAlmostEqual(figures["cold_hi_us"], (21 * 50 + 4 - 126) * 1e-3, delta=0.001)
 
 
+class HoldTime(unittest.TestCase):
+    def macro(self):
+        """A timed sleep from 10.6 to 29.52 periods, the held node falling 1 mV a period after isolation."""
+        macro = Macro(60)
+        entry, release = 10 * PERIOD + 30e-9, 29 * PERIOD + 26e-9
+        macro.sleep(entry, release, 30 * PERIOD + 25.3e-9)
+        vectors = macro.vectors()
+        vectors["measure"] = numpy.where(macro.time > 5 * PERIOD, 1.0, 0.0)
+        held = 0.7 - 1e-3 * numpy.clip(macro.time - entry, 0, release - entry) / PERIOD
+        held[(macro.time > entry) & (macro.time < entry + 10e-9)] -= 5e-3
+        vectors[decisions.HELD] = held
+        return vectors, entry, release
+
+    def test_sleep_and_droop_leave_out_the_isolation_step(self):
+        vectors, entry, release = self.macro()
+        figures = dict(decisions.report("holdtime", {"holdtime": vectors}))
+        self.assertAlmostEqual(figures["sleep_ms"], (release - entry) * 1e3, delta=1e-6)
+        self.assertAlmostEqual(figures["droop_mv"], (release - 1e-9 - entry - 200e-9) / PERIOD, delta=0.01)
+        self.assertAlmostEqual(figures["wake_ns"], 31 * 50 + 4 - (29 * 50 + 26), delta=0.3)
+        self.assertEqual(figures["wake_errors"], 0)
+
+    def test_two_timed_sleeps_fail(self):
+        vectors, _, _ = self.macro()
+        vectors["measure"] = numpy.ones_like(vectors["time"])
+        vectors["pd"] = vectors["pd"].copy()
+        vectors["pd"][(vectors["time"] > 2 * PERIOD) & (vectors["time"] < 3 * PERIOD)] = VDD
+        with self.assertRaises(decisions.BadInput):
+            decisions.report("holdtime", {"holdtime": vectors})
+
+
 class BadInputs(unittest.TestCase):
     def run_script(self, folder, bench="function"):
         return subprocess.run([sys.executable, str(ROOT / "scripts" / "decisions.py"), bench, str(folder)],
