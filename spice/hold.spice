@@ -19,6 +19,4 @@ Xdmp vbp_held hold_n vbp_held vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0
 * The held voltage is a pmos gate-source voltage, so the capacitor sits between vbp_held and
 * vdd: a supply step then moves the tail's gate with its source and leaves the current alone.
 Xchold vbp_held vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-Cw_hold_n hold_n vss 1f
 .ends hold
