@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import hold_time  # noqa: E402
 from decisions import BadInput  # noqa: E402
 
-DRAWN = "* hold, extracted by Magic\n* bias\n"
-SCHEMATIC = "* hold\n* bias\n"
+OTHERS = "* bias\n* preamp, extracted by Magic\n* strongarm\n* srlatch\n* clockgate\n"
+DRAWN = "* hold, extracted by Magic\n" + OTHERS
+SCHEMATIC = "* hold\n" + OTHERS
 
 
 class Runs(unittest.TestCase):
@@ -74,7 +75,12 @@ class Runs(unittest.TestCase):
 
     def test_schematic_hold_is_seen(self):
         self.run_folder("tt_sleep_1m", 28.0, 1, cells=SCHEMATIC)
-        self.assertFalse(self.runs()[0]["hold_extracted"])
+        self.assertEqual(self.runs()[0]["extracted"], "preamp")
+
+    def test_a_missing_leaf_netlist_fails(self):
+        self.run_folder("tt_sleep_1m", 28.0, 1, cells="* hold, extracted by Magic\n")
+        with self.assertRaises(BadInput):
+            self.runs()
 
     def test_missing_or_garbled_figures_fail(self):
         self.run_folder("tt_sleep_1m", 28.0, 1, log="wake_errors = 0\nsleep_ms = 1\n")
