@@ -124,8 +124,8 @@ proc draw {} {
         rect m1 [expr {$s * 12.9}] [expr {$y_rail_bottom - 0.3}] [expr {$s * 13.5}] [expr {$y_rail_top + 0.3}]
     }
 
-    # Resistor across the width below the pair, between two dummy strips tied to vss. The kit's
-    # matching rules for res_high_po ask for dummies beside a strip that sets a current.
+    # Resistor across the width below the pair, between two dummy strips tied to vss, so that its
+    # edges are etched as inside an array and its width does not move with the neighbours.
     getcell $res 90 child 0 0 parent 0um ${y_res}um
     identify Xr1
     rect m1 10.48 [expr {$y_res - 1.465}] 13.5 [expr {$y_res + 1.465}]
