@@ -1,7 +1,7 @@
 # Layout of the drawn core cells: Magic scripts from the kit's device generators
 # Included by the top-level Makefile; paths are relative to the project root.
 
-LAYOUT_CELLS := preamp strongarm srlatch
+LAYOUT_CELLS := preamp strongarm srlatch clockgate
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout $(LAYOUT_CELLS:%=layout-%)
