@@ -16,7 +16,7 @@ import tomllib
 
 from decisions import BadInput, read_figure
 from model_offset import git
-from systematic_offset import extracted_blocks
+from systematic_offset import LEAVES, extracted_blocks
 
 CONFIG = "datasheet/datasheet.toml"
 BENCH = "holdtime"
@@ -24,7 +24,6 @@ LIMITS = "signoff/comparator.limits.toml"
 FOLDER = re.compile(r"^(?P<corner>\w+?)_sleep_(?P<sleep>[0-9.]+(e-?[0-9]+)?[munp]?)$")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 FINE_POINTS = 4
-LEAVES = ("bias", "hold", "preamp", "strongarm", "srlatch", "clockgate")
 
 
 def seconds(text):

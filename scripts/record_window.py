@@ -8,7 +8,7 @@ import sys
 
 from decisions import BadInput, read_figure
 from model_offset import git
-from systematic_offset import BLOCKS, extracted_blocks
+from systematic_offset import LEAVES, extracted_blocks
 
 FOLDER = re.compile(r"^(?P<corner>\w+?)_cm_(?P<cm>[0-9.]+)_delay_(?P<delay>[0-9.]+)n?$")
 
@@ -28,7 +28,7 @@ def read_runs(folder):
         except OSError as problem:
             raise BadInput(f"{run.name}: {problem}")
         try:
-            extracted = extracted_blocks(run / "cells.spice")
+            extracted = extracted_blocks(run / "cells.spice", LEAVES)
             errors = read_figure(text, "window_errors")
             margin = read_figure(text, "window_margin_mv")
         except BadInput as problem:
@@ -37,7 +37,7 @@ def read_runs(folder):
             raise BadInput(f"{run.name}: {errors} is not a count of decisions")
         runs.append({"name": run.name, "corner": match["corner"], "cm": float(match["cm"]), "delay": float(match["delay"]),
                      "errors": int(errors), "margin": margin,
-                     "extracted": [block for block in BLOCKS if block in extracted]})
+                     "extracted": [block for block in LEAVES if block in extracted]})
     if not runs:
         raise BadInput(f"{folder}: no runs")
     return runs

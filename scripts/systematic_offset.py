@@ -12,6 +12,7 @@ import sys
 from decisions import BadInput
 
 BLOCKS = ("preamp", "strongarm", "srlatch")
+LEAVES = ("bias", "hold", "preamp", "strongarm", "srlatch", "clockgate")
 BENCH = "offset_systematic"
 TITLE = "# Systematic offset of the core"
 INTRODUCTION = f"""{TITLE}

@@ -9,8 +9,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import record_window  # noqa: E402
 
-CELLS = "* preamp, extracted by Magic\n* strongarm, extracted by Magic\n* srlatch, extracted by Magic\n"
-SCHEMATIC_LATCHES = "* preamp, extracted by Magic\n* strongarm\n* srlatch\n"
+OTHERS = "* bias, extracted by Magic\n* hold, extracted by Magic\n* clockgate, extracted by Magic\n"
+CELLS = "* preamp, extracted by Magic\n* strongarm, extracted by Magic\n* srlatch, extracted by Magic\n" + OTHERS
+SCHEMATIC_LATCHES = "* preamp, extracted by Magic\n* strongarm\n* srlatch\n" + OTHERS
 
 
 class Runs(unittest.TestCase):
@@ -44,7 +45,7 @@ class Runs(unittest.TestCase):
         self.assertEqual(rows[0]["first"]["margin"], 10.3)
         self.assertEqual(rows[1]["longest"]["delay"], 0.0)
         self.assertEqual(rows[1]["failing"]["delay"], 2.0)
-        self.assertEqual(rows[0]["longest"]["extracted"], ["preamp", "strongarm", "srlatch"])
+        self.assertEqual(rows[0]["longest"]["extracted"], ["bias", "hold", "preamp", "strongarm", "srlatch", "clockgate"])
 
     def test_a_right_delay_after_a_wrong_one_does_not_count(self):
         for name, errors in (("tt_cm_0.2_delay_0.0", 0), ("tt_cm_0.2_delay_2n", 1), ("tt_cm_0.2_delay_4n", 0)):
@@ -61,7 +62,7 @@ class Runs(unittest.TestCase):
 
     def test_schematic_blocks_are_named(self):
         self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, cells=SCHEMATIC_LATCHES)
-        self.assertEqual(record_window.read_runs(self.folder)[0]["extracted"], ["preamp"])
+        self.assertEqual(record_window.read_runs(self.folder)[0]["extracted"], ["bias", "hold", "preamp", "clockgate"])
 
     def test_missing_block_netlist_fails(self):
         self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, cells="* preamp, extracted by Magic\n* srlatch\n")
