@@ -179,8 +179,48 @@ Generated cells of the same size share a name
    different cells of the same name into build/layout. Every script renames its generated cells
    with its own name as a prefix before saving.
 
+The bias resistor at a width the generator does not draw
+   The schematic's res_high_po was 1 um wide and 31 um long. The kit's Magic generator draws this
+   resistor only at its fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um). The resistor is now
+   res_high_po_0p69 of 21.07 um, one straight strip with a dummy strip on each side, and its
+   length was found by a sweep at tt so that the branch current stayed at 5.05 uA.
+
+Finger count changed the model bin
+   The generator's 1:4 pair was written as w=10 nf=2 and w=40 nf=8. ngspice bins an nf device by its
+   whole width, so those took the 7 to 100 um bin while each drawn 5 um finger takes the 3 to 5 um
+   bin, and the schematic ran 0.5 to 0.9% away from the extracted cell at ss, ff and fs (3.72
+   against 3.70 uA at ss_cold). The fingers are now written out as ten 5/1 devices, and schematic
+   and extracted currents agree to the last printed digit. The preamp's power-down switch still
+   has nf=4 in its schematic, which only the schematic runs see.
+
+Via3 and MIM spacing in the hold block
+   Magic stopped with "no room for contacts" on a via3 drawn 0.2 um square, because its via3 is
+   0.32 um with its enclosure. The held node's metal3 pad then broke capm.11 and met3.6: it sat
+   closer than 1.34 um to the capacitor and was too small. The via stack moved down over the vdd
+   rail and the pad grew to 0.5 um square. An n-tap 0.1 um inside the n-well broke diff/tap.10
+   (0.18 um), so the taps sit 0.2 um in from the cell edge.
+
+Kit cells saved back into the kit
+   The clock gate places kit cells from the kit's mag folder, which is writable here. A
+   ``writeall`` would save the kit's own views again, so the script saves its top cell alone.
+
 Benches and tools
 -----------------
+
+Droop too small to print in mV
+   The drawn hold block's droop over 5 us is under 0.01 mV at tt, and signoff took 0.0066 as a
+   figure not printed in mV, so the row went unmeasured. The bench now lists droop_mv under
+   ``as_printed``.
+
+A .tran of parameters inside .control
+   ``tran 1n {tstop}`` inside .control is not evaluated, and ngspice stopped with "TSTOP is
+   invalid". The bias bench gives literal times. The hold-time bench, whose stop time follows its
+   sleep, puts its .tran outside .control, where parameters are evaluated.
+
+Sleep length used only inside a .param
+   The hold-time bench first set its sleep inside other .param expressions, and signoff refused it
+   because the deck never used {sleep} itself. The bench now copies {sleep} into a parameter of its
+   own.
 
 d_cosim delay of 250 ps stopped the transient
    With the model's output delay at 250 ps a scratch run of the sequencer and clock gate stopped with

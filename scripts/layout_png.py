@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # drawn layers of the devices and the first metals; implants, markers and labels would hide them
-SHOWN = {"nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3"}
+SHOWN = {"nwell", "diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "capm", "via3", "met4"}
 
 
 def draw(gds, png, width=900):
