@@ -289,3 +289,83 @@ of both benches was met at every crossing and both common modes.
 
 Each figure is the worse of the two common modes: the least gain, and the greatest hysteresis,
 settling and recovery time.
+
+Crossings with every leaf drawn
+-------------------------------
+
+Once the bias generator, the hold block and the clock gate were drawn, the benches of those blocks
+were run again at every crossing by ``BENCHES="startup restart hold decision" crossings/run.sh -j 3``
+on commit 36b6258, with all six leaves extracted from their layouts. Every row of the four benches
+was met at every crossing. The decision time grew most where the clock gate is slowest, because
+the drawn clock path is about 40% slower than its schematic was (the clock gate's own row in the
+drawn leaves' sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (us)
+     - Loop gain
+     - Restart (cycles)
+     - Droop (mV)
+     - Hold step (mV)
+     - Decision time (ns)
+   * - ff_hot_low
+     - 0.147
+     - 0.470
+     - 1
+     - 0.270
+     - 0.894
+     - 1.157
+   * - ss_hot_low
+     - 0.209
+     - 0.465
+     - 1
+     - 0.157
+     - 0.898
+     - 1.497
+   * - sf_cold
+     - 0.175
+     - 0.468
+     - 1
+     - 0.175
+     - 1.158
+     - 1.177
+   * - sf_hot
+     - 0.175
+     - 0.468
+     - 1
+     - 0.175
+     - 1.071
+     - 1.177
+   * - fs_cold
+     - 0.174
+     - 0.467
+     - 1
+     - 0.240
+     - 0.749
+     - 1.554
+   * - fs_hot
+     - 0.174
+     - 0.467
+     - 1
+     - 0.240
+     - 0.784
+     - 1.554
+   * - ss_passives_low
+     - 0.149
+     - 0.475
+     - 1
+     - 0.185
+     - 1.143
+     - 1.459
+   * - ff_passives_high
+     - 0.200
+     - 0.453
+     - 1
+     - 0.214
+     - 0.730
+     - 1.254
+
+Each figure is the worst over the row's own points: the start-up time and the loop gain at -40 and
+85 C, the droop at 85 C and the decision time at 1.7 V, -40 and 85 C.

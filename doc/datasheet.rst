@@ -9,10 +9,11 @@ restarts behind it, so the first correct decision comes about 75 ns after pd fal
 0.7 us of a cold start (the wakeup and cold_start rows below). A small synchronous sequencer orders power-down, hold, reconnection and the
 ready flag by counting clock cycles.
 
-Every circuit is on the sky130A PDK. The preamplifier, the StrongARM and the SR latch are drawn and
-every transistor figure below was simulated with them extracted from their layouts (capacitance
-only). The bias generator, the hold switch and capacitor, and the kit cells of the clock gate stay
-schematic, with estimated wire loads.
+Every circuit is on the sky130A PDK. All six analog leaves are drawn: the bias generator, the hold
+switch and capacitor, the preamplifier, the StrongARM, the SR latch and the clock gate of kit cells.
+Every transistor figure below was simulated with them extracted from their layouts (capacitance
+only), joined by estimated wire loads between the blocks, and with the sequencer as its RTL in
+co-simulation or its routed netlist.
 
 Pins
 ----
@@ -329,9 +330,10 @@ netlist.
 Area
 ----
 
-Only the core's three analog cells are drawn. Their areas come from the layout run of the drawn
-core's sign-off (``signoff run signoff/core.toml`` in the CI run of commit 1e904d2). The preamp
-holds the equaliser, and the StrongARM the equaliser's NAND and release delay.
+Every leaf of the macro is drawn. The areas are the bounding boxes that the drawn cells' sign-off
+gives (``signoff run signoff/core.toml`` on commit 45f679d, 2026-12-25). The preamp holds the
+equaliser, and the StrongARM the equaliser's NAND and release delay. The clock gate's box includes
+the well overhang of its row of kit cells, which itself is 63.8 um2.
 
 .. list-table::
    :header-rows: 1
@@ -344,13 +346,19 @@ holds the equaliser, and the StrongARM the equaliser's NAND and release delay.
      - 212.3 um2
    * - SR latch
      - 143.9 um2
-   * - drawn core, the sum
-     - 1802.0 um2
+   * - hold switch and 1 pF capacitor
+     - 732.3 um2
+   * - bias generator
+     - 729.0 um2
+   * - clock gate
+     - 76.3 um2
+   * - six leaves, the sum
+     - 3339.5 um2
 
-The bias generator, the hold switch and its capacitor, and the clock-gate cells are not drawn yet.
-The 1 pF hold capacitor alone takes about 500 um2 of cap_mim_m3_1 (2 fF/um2), which can sit above
-the core's devices. The sequencer, routed by the OpenROAD flow on sky130hd, is 38 cells of
-465 um2 in a 60 um by 60 um block.
+The hold capacitor is a 22.2 um square of cap_mim_m3_1 (493 um2), its top plate on the held node
+and its bottom plate on vdd, which shields the held node from the wiring below. The sequencer, routed by the OpenROAD flow on sky130hd, is 38 cells of
+465 um2 in a 60 um by 60 um block. The macro's top cell, which places these blocks, is not drawn
+yet.
 
 Model
 -----
@@ -436,3 +444,9 @@ named below with its date and commit. The drawn cells were extracted in every ru
    * - .. image:: layout/preamp.png
      - .. image:: layout/strongarm.png
      - .. image:: layout/srlatch.png
+   * - Bias generator
+     - Hold switch and capacitor
+     - Clock gate
+   * - .. image:: layout/bias.png
+     - .. image:: layout/hold.png
+     - .. image:: layout/clockgate.png

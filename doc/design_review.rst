@@ -127,10 +127,11 @@ Second review
      - Decision time and offset were planned on the schematic core only, while the limit is for the
        extracted core.
      - false pass
-     - The preamp, StrongARM and SR latch are drawn, and every bench of the macro's sign-off runs
+     - Every analog leaf is drawn (the preamp, StrongARM and SR latch first, then the bias
+       generator, the hold block and the clock gate), and every bench of the macro's sign-off runs
        them extracted. The offset sigma on the schematic is recorded beside the extracted one.
      - decision_time and offset_sigma in the sign-off run named in the README; drc, lvs and pex of
-       the three cells in signoff/core.toml; `make offset-schematic` for the schematic figure
+       the six cells in signoff/core.toml; `make offset-schematic` for the schematic figure
    * - 15
      - After a sleep longer than the hold time, held_ok is still set, so the macro wakes warm on a drooped
        bias and flags wrong decisions as valid.

@@ -27,12 +27,13 @@ wake-up sequencer is synthesisable SystemVerilog.
 ## Results
 
 Every figure below comes from the sign-off runs named above each table, at the corners of the
-specification (tt; ss, 1.7 V, -40 C; ff, 1.9 V, 85 C). The preamp, StrongARM and SR latch are drawn
-and every bench of the macro simulates them extracted from their layouts (capacitance only), while
-the bias generator, the hold switch, the clock gate and the sequencer stay schematic. The Netlist
-column says which: `signoff` calls a run schematic whenever any cell in it is a schematic, so its
-status reads "on the schematic" even where the three drawn cells were extracted, and the Netlist
-column lists the cells of the run instead. The tables are written by `scripts/results_table.py` from
+specification (tt; ss, 1.7 V, -40 C; ff, 1.9 V, 85 C). All six analog leaves are drawn (bias
+generator, hold switch and capacitor, preamp, StrongARM, SR latch and clock gate), and every bench
+of the macro simulates them extracted from their layouts (capacitance only). The sequencer runs as
+its RTL in co-simulation, and the benches' own drivers and capture flops are kit cells from their
+schematics. `signoff` calls a run schematic whenever any cell in it is a schematic, so its status
+reads "on the schematic" even where every leaf was extracted, and the Netlist column lists the
+extracted cells of the run instead. The tables are written by `scripts/results_table.py` from
 each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit them by hand.
 
 ### Macro
@@ -81,8 +82,9 @@ Offset sigma on the schematic core: 2.999 mV at worst (2.991 mV at tt cm=0.2, si
 ### Drawn core
 
 Each drawn cell has one row of its own, from a short bench of drawn cells only, and must be clean
-in DRC (the kit's KLayout and Magic decks) and match its schematic in LVS. Because the generator is
-not drawn, these benches bias the preamp from one tail unit and a poly resistor (about 5 uA). The
+in DRC (the kit's KLayout and Magic decks) and match its schematic in LVS. The preamp and latch
+benches bias the preamp from one tail unit and a poly resistor (about 5 uA), so that each bench
+holds its own block and its next stage only. The
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
@@ -121,7 +123,8 @@ figure and the reason.
 | `make flow` | the sequencer through the ORFS flow on sky130hd alone; its slack and violations are in `build/flow/report.txt` |
 | `make model-offset` | writes the model's offset sigma, `model/offset.params`, from the offset figures of a sign-off run |
 | `make sar-record` | a 10-bit SAR conversion of a slow ramp on the model with the parameters fitted at tt, written to `doc/records/sar.md` |
-| `make offset-systematic` | the core's systematic offset with mismatch off at tt, with each drawn cell extracted alone and all three together, written to `doc/records/systematic_offset.md` |
+| `make offset-systematic` | the core's systematic offset with mismatch off at tt, with each of the preamp, StrongARM and SR latch extracted alone and all three together, written to `doc/records/systematic_offset.md` |
+| `make hold-time` | warm wakes after sleeps of 1 to 500 ms with the clock stopped at tt and ff_hot, narrowed where the first decision turns wrong, written to `doc/records/hold_time.md` with its droop plot `doc/plots/hold_droop.png` |
 | `make input-window` | the window bench swept over the delay of the input's step after the falling edge at each corner and common mode, written to `doc/records/input_window.md` |
 | `make race-sweeps` | pd rising over a clock period and releases around a falling edge on the routed sequencer with the core, at tt, written to `doc/records/races.md` |
 | `make pin-loads` | the load of clk, pd and rst_n on their drivers at each corner, for the datasheet |
@@ -169,12 +172,12 @@ NumPy, and the sky130A PDK under `$PDK_ROOT`; `signoff` itself runs KLayout and 
 
 | File | Block |
 |---|---|
-| `spice/bias.spice` | beta-multiplier constant-gm generator with res_high_po, start-up gated off in power-down, power-down through inverters |
-| `spice/hold.spice` | transmission gate with half-size dummies and a 1 pF cap_mim_m3_1 |
+| `spice/bias.spice`, `layout/bias.tcl` | beta-multiplier constant-gm generator with res_high_po, start-up gated off in power-down, power-down through inverters; drawn |
+| `spice/hold.spice`, `layout/hold.tcl` | transmission gate with half-size dummies and a 1 pF cap_mim_m3_1; drawn |
 | `spice/preamp.spice`, `layout/preamp.tcl` | pfet_01v8_lvt input pair on low-threshold diode loads with a cross-coupled pair for gain and bleed sinks, an equaliser across the inner nodes, source followers to the StrongARM, tail mirrored from the held bias; drawn |
 | `spice/strongarm.spice`, `layout/strongarm.tcl` | StrongARM latch with an nfet_01v8_lvt input pair, and the preamp equaliser's drive: a NAND of its outputs and a release delay of about 10 ns; drawn |
 | `spice/srlatch.spice`, `layout/srlatch.tcl` | blocking gate, NAND SR latch and output driver; drawn |
-| `spice/clockgate.spice` | kit cells: clock gated by pd, latch clock gate, buffers for the sequencer's outputs |
+| `spice/clockgate.spice`, `layout/clockgate.tcl` | kit cells: clock gated by pd, latch clock gate, buffers for the sequencer's outputs; drawn as one row with taps |
 | `spice/core.spice` | the analog core: all of the above |
 | `spice/comparator.spice` | the macro: core and sequencer |
 | `rtl/sequencer.sv` | wake-up sequencer |
@@ -185,8 +188,8 @@ NumPy, and the sky130A PDK under `$PDK_ROOT`; `signoff` itself runs KLayout and 
 
 ## Layout
 
-The preamp, StrongARM and SR latch are drawn by short Magic scripts in `layout/`, which place the
-kit's device generators and wire them on metal; `make` writes their `.mag` and `.gds` to
+Every analog leaf is drawn by a short Magic script in `layout/`, which places the kit's device
+generators (or, for the clock gate, the kit's standard cells) and wires them on metal; `make` writes their `.mag` and `.gds` to
 `build/layout`, and nothing drawn is committed. The preamp's input pair is common-centroid, its
 four 10/1 fingers a side in two rows (ABBA over BAAB) with a dummy at each end, in its own n-well
 with a vdd ring and a substrate ring around it. Its diode loads and cross-coupled pair form a
@@ -194,11 +197,27 @@ cross-quad, the bleed sinks sit beside their reference diode, and the six tail u
 reference and the followers' half units share one row between dummies. The two source followers are
 mirror images beside the pair, each in its own n-well tied to its output. The StrongARM is
 mirror-symmetric about its vertical axis with its input fingers in one row (dummy ABBA dummy), and
-the SR latch is mirror-symmetric, set and reset sides alike. Areas and extracted wiring are in the table of the drawn core above.
+the SR latch is mirror-symmetric, set and reset sides alike.
+
+The bias generator's 1:4 NMOS pair is ten 5/1 fingers in one row, B B A B B B B A B B between
+dummies, each finger on its own diffusion because the two devices' sources differ (vss and the
+resistor). Its PMOS mirror is two units drawn exactly as the preamp's tail units (4/1, one finger,
+the same orientation) between dummies, so the tail mirrors the generator's branch current. The
+resistor is one straight res_high_po_0p69 strip of 21.07 um with a dummy strip on each side, and
+the start-up and power-down devices sit beside the mirror, away from the pair. The hold block is
+a 22.2 um square of cap_mim_m3_1, its top plate (metal4) on vbp_held and its bottom plate (metal3)
+on vdd, with the transmission gate, its half-size dummies and the hold inverter in a band below.
+vbp_held leaves the top plate on metal4, away from hold and hold_n. The clock gate is one row of kit
+cells between taps, with and2_4, dlclkp_1 and clkbuf_4 side by side so that the clock path is as
+short as the row allows. Areas and extracted wiring are in the table of the drawn core above.
 
 | Preamp | StrongARM | SR latch |
 |---|---|---|
 | ![preamp](doc/layout/preamp.png) | ![strongarm](doc/layout/strongarm.png) | ![srlatch](doc/layout/srlatch.png) |
+
+| Bias generator | Hold switch and capacitor | Clock gate |
+|---|---|---|
+| ![bias](doc/layout/bias.png) | ![hold](doc/layout/hold.png) | ![clockgate](doc/layout/clockgate.png) |
 
 ## Benches
 
