@@ -293,11 +293,48 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 06:15 UTC on commit 1
 Hold time
 ---------
 
-The held bias droops by 0.30 mV in 5 us of sleep at worst (ff, 1.9 V, 85 C, the hold_droop row
-of the run above). The hold circuit is budgeted for 2 mV of droop, and at the measured rate the
-droop reaches 2 mV after 33 us, so the hold time is 30 us. The wake-up row itself is simulated after
-5 us of sleep. The longer figure rests on the droop rate, which is set by junction and switch
-leakage and stays constant over a few millivolts of droop.
+The held bias droops by 0.28 mV in 5 us of sleep at worst (ff, 1.9 V, 85 C, the hold_droop row of
+the run above), and the hold circuit is budgeted for 2 mV of droop. At that rate the droop reaches
+2 mV after about 35 us, so the hold time, after which rst_n must be pulsed before the release, is
+30 us. Beyond 2 mV the first decisions after a warm wake run on a lower tail current, and their
+offset and noise were not characterised there.
+
+The warm wake itself works far longer. ``make hold-time`` woke the whole macro, every leaf
+extracted, after sleeps of 1 to 500 ms with the clock stopped, 2 mV in of the sign opposite to the
+one before the sleep (hold time record, run finished 2026-12-25 08:53 UTC on commit 3e104be, whose
+local changes were documents only). The longest sleep after which the first decision was right and
+within the wakeup row was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Longest sleep with a right warm wake
+     - Droop there
+     - First decision after release
+     - First wrong sleep
+   * - ff, 1.9 V, 85 C
+     - 17.4 ms
+     - 236 mV
+     - 40.6 ns
+     - 20 ms (264 mV)
+   * - tt, 1.8 V, 27 C
+     - 240 ms
+     - 178 mV
+     - 42.0 ns
+     - 289 ms (196 mV)
+
+The droop is leakage at the held node, and after 1 ms it is about fourteen times larger at ff,
+85 C than at tt (16.5 against 1.2 mV). The first decision after the release takes 28 ns up to about
+100 mV of droop and slows beyond, until the tail is too weak to settle the preamplifier. The held
+node's capacitance in these runs includes about 44 fF (4%) that Magic counts between the MIM
+capacitor's plates as wiring beside the device (design review, finding 31), so the extracted droop
+reads about 4% low.
+
+.. figure:: plots/hold_droop.png
+
+   Droop of the held bias against the sleep, whole macro extracted, from the hold time record.
+   Crosses mark sleeps after which the first decision was wrong.
 
 Input loads
 -----------

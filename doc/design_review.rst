@@ -336,6 +336,71 @@ from the window bench written for the datasheet's input timing.
      - window bench (``make input-window``, input timing window record); the window in the
        datasheet
 
+The rest of the macro drawn
+---------------------------
+
+The bias generator, the hold block and the clock gate were drawn last. Findings 29 to 33 came from
+comparing each drawn block with its schematic in its own bench (the drawn leaves' sign-off), from
+reading the extracted netlists, and from the hold-time target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The drawn clock path is about 40% slower than its schematic: 0.72 against 0.52 ns from clk to
+       clk_latch at ss, -40 C, because the extracted kit cells carry their own inner wiring and the
+       schematic cells carry none. The macro's decision time at ss, -40 C rose from 1.41 to 1.50 ns
+       (decision bench, on the schematic and on the drawn clock gate, commit 4fc1f53).
+     - margin
+     - None needed. The clock path stays 10% inside its 0.8 ns share, and the decision time at
+       1.50 ns against 5 ns. The and2_4 and clkbuf_4 stay as sized.
+     - clock_path_delay in the drawn leaves' sign-off; decision_time
+   * - 30
+     - The drawn hold block couples vbp_held to vbp_gen by 0.32 fF across the open switch. When the
+       generator's power-down lifts vbp_gen by about 1.1 V, the held node steps by 0.25 to 0.32 mV,
+       against 0.02 to 0.04 mV on the schematic (hold block's bench at four corners, commit 012fbeb).
+     - margin
+     - None needed: the step is a tenth of the 5 mV that the hold_step row allows. vbp_held leaves
+       the top plate on metal4, away from hold and hold_n (0.09 and 0.16 fF).
+     - hold_cell_step in the drawn leaves' sign-off; hold_step
+   * - 31
+     - Magic counts the metal4-over-metal3 overlap of the MIM capacitor's plates as wiring, on top of
+       the kit's MIM device: a lone 22.2 um cap_mim_m3_1 extracted with 43.9 fF between its plates
+       beside the device (a scratch extraction of the kit's generated cell). The top plate is
+       connected to the metal4 above it, so no field crosses there, and the held node is about 4%
+       heavier in every extracted run than in silicon.
+     - margin
+     - The figures on the held node (step, droop, hold time) read about 4% low. The hold time stated
+       in the datasheet rests on the droop budget, not on the extracted droop alone, and the rows
+       keep margins far wider than 4%.
+     - hold_cell_droop and hold_droop (more than 20 and 7 times inside their limits); the hold-time
+       record
+   * - 32
+     - The generator's 1:4 pair was written with nf, and ngspice bins a device by its whole width, so
+       the schematic took the 7 to 100 um model bin while each drawn 5 um finger takes the 3 to
+       5 um bin. The schematic ran 0.5 to 0.9% away from the drawn cell at ss, ff and fs.
+     - margin
+     - The fingers are written out as ten 5/1 devices, and the schematic and the extracted branch
+       currents agree to the printed digit at all four corners (generator bench, commit e2d3556).
+     - bias_unit_current_drawn in the drawn leaves' sign-off
+   * - 33
+     - The datasheet's hold time (30 us) is the 2 mV droop budget over the droop rate of the
+       hold_droop row, not a run, and says nothing of how long the warm wake itself works. Review
+       runs on fc88812 (schematic hold) found it right after 5 ms at ff, 85 C and after 50 ms at tt.
+     - none
+     - The hold time stays 30 us, the sleep within the droop budget that the rows characterise. The
+       hold-time target runs warm wakes after sleeps of 1 to 500 ms on the whole macro with every
+       leaf extracted and states where the first decision turns wrong: right after 17.4 ms at ff,
+       85 C (236 mV of droop) and wrong after 20 ms, right after 240 ms at tt and wrong after
+       289 ms (run finished on 3e104be).
+     - ``make hold-time`` (hold time record and its droop plot in the datasheet); hold_droop
+
 Departures from the plan
 ------------------------
 
@@ -364,3 +429,7 @@ runs of the same bench while designing.
 * The SAR bench runs three conversions rather than two: 1 mV from the 255/256 and 767/768
   transitions, where 249 mV is followed by 1 mV of the other sign, and 1.2 mV below the 511/512
   transition.
+* The generator's resistor is res_high_po_0p69 of 21.07 um rather than res_high_po of 1 by 31 um,
+  because the kit's generator draws this resistor only at its fixed widths. The length keeps the
+  branch current at 5.05 uA at tt. The resistor is one straight strip with a dummy strip on each
+  side.
