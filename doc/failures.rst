@@ -217,6 +217,14 @@ A .tran of parameters inside .control
    invalid". The bias bench gives literal times. The hold-time bench, whose stop time follows its
    sleep, puts its .tran outside .control, where parameters are evaluated.
 
+Model bench lost the kit cells of its fixture
+   The model bench is a command that builds its decks from the netlist of the cells it lists. The
+   bench's clock driver and logic drivers use clkbuf_4 and buf_2, which until then reached the
+   netlist through the clock gate's schematic. With the clock gate extracted flat, the first CI run
+   with every leaf drawn (on b367e6e) stopped the model's noise run with "unknown subckt
+   sky130_fd_sc_hd__buf_2", so model_agreement and model_tdec_1mv had no value and the tail-length
+   fault could not be judged. The bench now lists both kit cells itself.
+
 Sleep length used only inside a .param
    The hold-time bench first set its sleep inside other .param expressions, and signoff refused it
    because the deck never used {sleep} itself. The bench now copies {sleep} into a parameter of its
