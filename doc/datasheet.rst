@@ -100,7 +100,7 @@ of the window bench that also measure eq, on commit 5cb205a with every drawn cel
 
 With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
 every corner and both common modes. They are the project's own rows, beyond the specification's,
-and these figures are from the CI run of commit 1e904d2 with the drawn cells extracted.
+and these figures are from the CI run of commit 6a5db25 with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ and these figures are from the CI run of commit 1e904d2 with the drawn cells ext
    * - recovery_time
      - clock to out of those 1 mV decisions
      - 5 ns
-     - 1.285 ns (ss_cold)
+     - 1.360 ns (ss_cold)
    * - sar_errors
      - wrong decisions in three 10-bit conversions from an ideal 1 V DAC near the 255/256, 511/512
        and 767/768 transitions (residues under 1 mV not judged)
@@ -174,7 +174,7 @@ discharging, so it reads above the settled current: at ss_cold, 2.56 nA there in
 
 .. results comparator: start
 
-Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 06:15 UTC on commit 1e904d2, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 09:23 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -190,67 +190,67 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 06:15 UTC on commit 1
      - 0 decisions
      - tt cm=0.2
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - function
      - at most 0 decisions
      - 0 decisions
      - tt cm=0.2
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - decision_time
      - at most 5 ns
-     - 1.4077 ns
+     - 1.4971 ns
      - ss_cold cm=0.6 temp=85 vdd=1.7
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - offset_sigma
      - at most 4 mV
-     - 2.8248 mV
-     - tt cm=0.6, sigma of 30 samples
+     - 2.3525 mV
+     - tt cm=0.2, sigma of 30 samples
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - noise
      - at most 0.8 mV rms
-     - 0.21556 mV rms
+     - 0.21555 mV rms
      - ff_hot cm=0.2 temp=85
      - met on the schematic
-     - extracted preamp, strongarm
+     - extracted bias, hold, preamp, strongarm
    * - wakeup
      - at most 200 ns
-     - 75.339 ns
-     - ss_cold cm=0.6 temp=85
+     - 75.43 ns
+     - ss_cold cm=0.2 temp=85
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - cold_start
      - at most 2 us
-     - 0.67516 us
+     - 0.67523 us
      - ss_cold
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - active_current
      - at most 110 uA
-     - 67.918 uA
+     - 68.176 uA
      - tt
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - powerdown_current
      - at most 200 nA
-     - 10.541 nA
+     - 10.6 nA
      - ff_hot
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - bias_startup
      - at most 2 us
-     - 0.19219 us
+     - 0.20882 us
      - ss_cold temp=-40
      - met on the schematic
-     - schematic
+     - extracted bias, hold
    * - model_agreement
      - at most 20 %
-     - 11.46 %
+     - 10.722 %
      - ss_cold
      - met on the schematic
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - logic_bench
      - at most 0 failures
      - 0 failures
@@ -277,16 +277,16 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 06:15 UTC on commit 1
      - no SPICE netlist (logic or flow)
    * - offset_sigma_stretch
      - at most 2 mV
-     - 2.8248 mV
-     - tt cm=0.6, sigma of 30 samples
+     - 2.3525 mV
+     - tt cm=0.2, sigma of 30 samples
      - missed on the schematic (stretch)
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - wakeup_stretch
      - at most 100 ns
-     - 75.339 ns
-     - ss_cold cm=0.6 temp=85
+     - 75.43 ns
+     - ss_cold cm=0.2 temp=85
      - met on the schematic (stretch)
-     - extracted preamp, srlatch, strongarm
+     - extracted bias, clockgate, hold, preamp, srlatch, strongarm
 
 .. results comparator: end
 
@@ -412,12 +412,12 @@ the decision time::
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
 ``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
-commit 1e904d2:
+commit 6a5db25:
 
 .. code-block:: text
 
-   t0_ns = 0.954270
-   tau_ns = 0.016941
+   t0_ns = 1.003868
+   tau_ns = 0.015695
    v0_mv = 1
    offset_sigma_mv = 2.998800
    noise_mv = 0.166503
@@ -433,8 +433,9 @@ model_agreement row above). The decision time hardly depends on the input size, 
 is the clock path and the SR latch, so a line fitted at 10 and 100 mV reads the 1 mV decision a few
 per cent early. The model carries no hysteresis, memory or kickback from one decision to the next.
 The drawn core has no memory to speak of either, as long as its input keeps to the timing window
-above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.1 ps of those
-after 1 mV at every corner (memory_ps of the model bench, CI run of commit 1e904d2).
+above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 4.8 ps of those
+after 1 mV at every corner, against decision times of 1.04 to 1.36 ns (memory_ps of the model
+bench, CI run of commit 6a5db25 with every leaf extracted).
 
 A 10-bit SAR conversion of a slow ramp with the model at tt (``make sar-record``, an ideal DAC) gave
 a worst DNL of -0.20 LSB, a worst INL of +0.18 LSB and no missing codes. The record and its run are

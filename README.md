@@ -39,38 +39,38 @@ each run's `report.json`, `spec/table.md` and `spec/values.csv`; do not edit the
 ### Macro
 
 <!-- results comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-25 06:15 UTC on commit 1e904d2, verdict SIGNOFF PASS.
+Run: `signoff run signoff/comparator.toml` of 2026-12-25 09:23 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| function_typical | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
-| function | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
-| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.4077 | ns | ss_cold cm=0.6 temp=85 vdd=1.7 | 0.9158 | 1.4077 | met on the schematic | extracted preamp, srlatch, strongarm |
-| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.8248 | mV | tt cm=0.6, sigma of 30 samples | 2.8211 | 2.8248 | met on the schematic | extracted preamp, srlatch, strongarm |
-| noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21556 | mV rms | ff_hot cm=0.2 temp=85 | 0.18246 | 0.21556 | met on the schematic | extracted preamp, strongarm |
-| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.339 | ns | ss_cold cm=0.6 temp=85 | 74.97 | 75.339 | met on the schematic | extracted preamp, srlatch, strongarm |
-| cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67516 | us | ss_cold | 0.67497 | 0.67516 | met on the schematic | extracted preamp, srlatch, strongarm |
-| active_current | supply current at 20 MHz, logic included | at most 110 | 67.918 | uA | tt | 67.918 | 67.918 | met on the schematic | extracted preamp, srlatch, strongarm |
-| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 10.541 | nA | ff_hot | 2.5869 | 10.541 | met on the schematic | extracted preamp, srlatch, strongarm |
-| bias_startup | bias generator loaded as in the macro, the worse of a plain supply ramp and a power-down release at 90% of the supply: from that point to bias current within 5% of its final value | at most 2 | 0.19219 | us | ss_cold temp=-40 | 0.12855 | 0.19219 | met on the schematic | schematic |
-| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 11.46 | % | ss_cold | 5.727 | 11.46 | met on the schematic | extracted preamp, srlatch, strongarm |
+| function_typical | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| function | wrong or missing decisions as the flop captures them, and out changes while ready is low, over cold start, sleep, held-bias wake-up and reconnection | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| decision_time | clock edge to output, 1 mV input of either sign, extracted core | at most 5 | 1.4971 | ns | ss_cold cm=0.6 temp=85 vdd=1.7 | 0.9527 | 1.4971 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| offset_sigma | input offset, no trim, fixed-seed mismatch | at most 4 | 2.3525 | mV | tt cm=0.2, sigma of 30 samples | 2.35 | 2.3525 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| noise | input-referred estimate from .noise of the preamplifier over its bandwidth, latch referred back through its gain | at most 0.8 | 0.21555 | mV rms | ff_hot cm=0.2 temp=85 | 0.18246 | 0.21555 | met on the schematic | extracted bias, hold, preamp, strongarm |
+| wakeup | held bias, after 5 us of power-down, 2 mV input: release to the first correct decision after ready | at most 200 | 75.43 | ns | ss_cold cm=0.2 temp=85 | 75.003 | 75.43 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| cold_start | bias generator from power-down with no held bias: release to the first correct decision after ready | at most 2 | 0.67523 | us | ss_cold | 0.67501 | 0.67523 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| active_current | supply current at 20 MHz, logic included | at most 110 | 68.176 | uA | tt | 68.176 | 68.176 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| powerdown_current | supply current in power-down, clock running, logic included, external flop excluded | at most 200 | 10.6 | nA | ff_hot | 2.6145 | 10.6 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| bias_startup | bias generator loaded as in the macro, the worse of a plain supply ramp and a power-down release at 90% of the supply: from that point to bias current within 5% of its final value | at most 2 | 0.20882 | us | ss_cold temp=-40 | 0.13717 | 0.20882 | met on the schematic | extracted bias, hold |
+| model_agreement | model decision time at 1 mV against the extracted core, parameters fitted at other input sizes | at most 20 | 10.722 | % | ss_cold | 5.149 | 10.722 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
 | logic_bench | logic_bench | at most 0 | 0 | failures | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
 | flow_setup_slack | flow_setup_slack | at least 0 | 11.954 | ns | tt | 11.954 | 11.954 | met | no SPICE netlist (logic or flow) |
 | flow_hold_slack | flow_hold_slack | at least 0 | 0.1874 | ns | tt | 0.1874 | 0.1874 | met | no SPICE netlist (logic or flow) |
 | flow_violations | flow_violations | at most 0 | 0 | violations | tt | 0 | 0 | met | no SPICE netlist (logic or flow) |
-| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.8248 | mV | tt cm=0.6, sigma of 30 samples | 2.8211 | 2.8248 | missed on the schematic (stretch) | extracted preamp, srlatch, strongarm |
-| wakeup_stretch | wakeup_stretch | at most 100 | 75.339 | ns | ss_cold cm=0.6 temp=85 | 74.97 | 75.339 | met on the schematic (stretch) | extracted preamp, srlatch, strongarm |
-| bias_restart | warm restart of the generator with the hold switch open: bias_pd release to the branch current (read across the resistor) within 1% of its settled value, in 50 ns clock cycles | at most 10 | 1 | cycles | tt | 1 | 1 | met on the schematic | schematic |
-| hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.2766 | mV | ff_hot temp=85 | 0.1582 | 0.2766 | met on the schematic | extracted preamp, strongarm |
-| hold_step | held bias 200 ns after a warm release against its value before entry, the preamp on it and the input common mode at 0.2 or 0.6 V or moved between them in the sleep, and the excursion within 200 ns of the switch closing; the worse | at most 5 | 1.0168 | mV | ff_hot | 0.8514 | 1.0168 | met on the schematic | extracted preamp, strongarm |
-| bias_loop_gain | gain around the generator's positive-feedback loop at its operating point, from the small-signal conductance seen at vbp_gen | at most 1 | 0.46473 | A/A | ff_hot temp=-40 | 0.44952 | 0.46473 | met on the schematic | schematic |
-| preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1229 | V/V | ff_hot cm=0.2 | 7.1229 | 10.343 | met on the schematic | extracted preamp, strongarm |
-| preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08076 | mV | ss_cold cm=0.6 | 0.049115 | 0.08076 | met on the schematic | extracted preamp, strongarm |
-| preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 23.061 | ns | ss_cold cm=0.6 | 13.971 | 23.061 | met on the schematic | extracted preamp, strongarm |
-| recovery_errors | wrong or missing decisions of the core (StrongARM resolved before the falling edge, and the flop's capture) for 1 mV of either sign right after 400 mV or 100 mV of the other sign, after 100 mV of the same sign, and after 0 V or 50 uV that follow 100 mV, with the 400 mV and 100 mV decisions themselves, each input moving at the falling edge through 2 kOhm | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
-| recovery_time | worst delay from clk to out, both at half the supply, of the 1 mV decisions of the recovery bench that move out | at most 5 | 1.285 | ns | ss_cold cm=0.6 | 1.006 | 1.285 | met on the schematic | extracted preamp, srlatch, strongarm |
-| sar_errors | wrong or missing decisions of the core in three 10-bit conversions back to back, residues from an ideal DAC of 1 V differential full scale with inputs 1 mV from the 255/256 and 767/768 transitions and 1.2 mV below the 511/512 transition. Residues under 1 mV are not judged. | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted preamp, srlatch, strongarm |
-| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.137 | ns | ss_cold | 0.948 | 1.137 | met on the schematic | extracted preamp, srlatch, strongarm |
+| offset_sigma_stretch | offset_sigma_stretch | at most 2 | 2.3525 | mV | tt cm=0.2, sigma of 30 samples | 2.35 | 2.3525 | missed on the schematic (stretch) | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| wakeup_stretch | wakeup_stretch | at most 100 | 75.43 | ns | ss_cold cm=0.2 temp=85 | 75.003 | 75.43 | met on the schematic (stretch) | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| bias_restart | warm restart of the generator with the hold switch open: bias_pd release to the branch current (read across the resistor) within 1% of its settled value, in 50 ns clock cycles | at most 10 | 1 | cycles | tt | 1 | 1 | met on the schematic | extracted bias, hold |
+| hold_droop | change of the held bias over 5 us of power-down, from 200 ns after the switch opens, with the preamp and the StrongARM in precharge on it, input common mode at 0.2 or 0.6 V or moved between them | at most 2 | 0.2632 | mV | ff_hot temp=85 | 0.1568 | 0.2632 | met on the schematic | extracted bias, hold, preamp, strongarm |
+| hold_step | held bias 200 ns after a warm release against its value before entry, the preamp on it and the input common mode at 0.2 or 0.6 V or moved between them in the sleep, and the excursion within 200 ns of the switch closing; the worse | at most 5 | 0.9078 | mV | tt | 0.8743 | 0.9078 | met on the schematic | extracted bias, hold, preamp, strongarm |
+| bias_loop_gain | gain around the generator's positive-feedback loop at its operating point, from the small-signal conductance seen at vbp_gen | at most 1 | 0.46528 | A/A | ss_cold temp=-40 | 0.45081 | 0.46528 | met on the schematic | extracted bias, hold |
+| preamp_gain | small-signal differential gain from the real bias, loaded by the StrongARM in precharge, inputs through 2 kOhm | at least 4 | 7.1232 | V/V | ff_hot cm=0.2 | 7.1232 | 10.346 | met on the schematic | extracted bias, hold, preamp, strongarm |
+| preamp_hysteresis | difference of the input trip points of a slow rising and falling sweep (5 mV/us), where the output difference crosses zero | at most 0.2 | 0.08094 | mV | ss_cold cm=0.6 | 0.04912 | 0.08094 | met on the schematic | extracted bias, hold, preamp, strongarm |
+| preamp_settle | amp_pd falling to the output difference within 10% of its settled response to a 2 mV input | at most 25 | 23.171 | ns | ss_cold cm=0.6 | 14.008 | 23.171 | met on the schematic | extracted bias, hold, preamp, strongarm |
+| recovery_errors | wrong or missing decisions of the core (StrongARM resolved before the falling edge, and the flop's capture) for 1 mV of either sign right after 400 mV or 100 mV of the other sign, after 100 mV of the same sign, and after 0 V or 50 uV that follow 100 mV, with the 400 mV and 100 mV decisions themselves, each input moving at the falling edge through 2 kOhm | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| recovery_time | worst delay from clk to out, both at half the supply, of the 1 mV decisions of the recovery bench that move out | at most 5 | 1.3597 | ns | ss_cold cm=0.6 | 1.038 | 1.3597 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| sar_errors | wrong or missing decisions of the core in three 10-bit conversions back to back, residues from an ideal DAC of 1 V differential full scale with inputs 1 mV from the 255/256 and 767/768 transitions and 1.2 mV below the 511/512 transition. Residues under 1 mV are not judged. | at most 0 | 0 | decisions | tt cm=0.2 | 0 | 0 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
+| model_tdec_1mv | decision time of the model at 1 mV, from t0 and tau fitted to the extracted core at 10 and 100 mV | at most 5 | 1.212 | ns | ss_cold | 0.985 | 1.212 | met on the schematic | extracted bias, clockgate, hold, preamp, srlatch, strongarm |
 <!-- results comparator: end -->
 
 The offset sigma of the schematic core, for comparison with the extracted figure above:
@@ -79,7 +79,7 @@ The offset sigma of the schematic core, for comparison with the extracted figure
 Offset sigma on the schematic core: 2.999 mV at worst (2.991 mV at tt cm=0.2, sigma of 30 samples, 2.999 mV at tt cm=0.6, sigma of 30 samples), from `signoff sim signoff/comparator.toml offset --schematic` of 2026-12-24 09:02 UTC on commit 9111e1e with local changes. Written by `make offset-schematic` (scripts/record_offset.py).
 <!-- record offset_schematic: end -->
 
-### Drawn core
+### Drawn leaves
 
 Each drawn cell has one row of its own, from a short bench of drawn cells only, and must be clean
 in DRC (the kit's KLayout and Magic decks) and match its schematic in LVS. The preamp and latch
@@ -88,7 +88,7 @@ holds its own block and its next stage only. The
 extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-25 09:16 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -96,13 +96,20 @@ Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, 
 | preamp_gain_fs | gain of the drawn preamp at fs, 85 C, 1.7 V and 0.2 V of input common mode | at least 4 | 6.0462 | V/V | fs_hot cm=0.2 | 6.0462 | 6.0462 | met | extracted preamp, strongarm |
 | strongarm_decision | latch clock edge to a full-swing output difference of the drawn StrongARM, 1 mV at the preamp's input of either sign, loaded by the SR latch | at most 2.5 | 0.93726 | ns | fs_hot cm=0.2 vdd=1.7 | 0.42344 | 0.93726 | met | extracted preamp, srlatch, strongarm |
 | srlatch_delay | StrongARM output crossing half the supply to out crossing half the supply, drawn SR latch loaded by the flop and 10 fF | at most 1 | 0.521 | ns | ss_cold vdd=1.7 | 0.365 | 0.521 | met | extracted preamp, srlatch, strongarm |
+| hold_cell_step | largest excursion of the held node within 200 ns of the drawn switch opening, against its level before, the drawn preamp running on it and the generator's output stage clamped to vdd 0.5 ns after the switch | at most 5 | 0.59607 | mV | ff_hot cm=0.2 | 0.51021 | 0.59607 | met | extracted hold, preamp, strongarm |
+| hold_cell_droop | change of the held node over the 5 us that follow, with vdd on vbp_gen across the open switch | at most 2 | 0.0837 | mV | ff_hot cm=0.2 | 0.0065 | 0.0837 | met | extracted hold, preamp, strongarm |
+| bias_unit_current_drawn | current that one pfet_01v8 unit of 4/1 with its drain at 0.9 V mirrors from vbp_gen of the drawn generator, averaged from 4 to 4.5 us after bias_pd falls, with a 1 pF kit MIM from vdd and seven more units on vbp_gen | at least 3.5, at most 9 | 3.6959 | uA | ss_cold | 3.6959 | 6.7825 | met | extracted bias |
+| clock_path_delay | clk crossing half the supply to clk_latch crossing half the supply, the worse of the rising and falling edges, drawn clock gate loaded by the drawn StrongARM, ten dfrtp_1 clock pins and wire | at most 0.8 | 0.719 | ns | ss_cold | 0.40913 | 0.719 | met | extracted clockgate, strongarm |
 <!-- results core: end -->
 
 <!-- layout core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-25 09:16 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
+| bias | 729.0 um2 | 81.1 fF |
+| clockgate | 76.3 um2 | 28.8 fF |
+| hold | 732.3 um2 | 73.3 fF |
 | preamp | 1445.8 um2 | 225.0 fF |
 | srlatch | 143.9 um2 | 35.9 fF |
 | strongarm | 212.3 um2 | 42.6 fF |
@@ -137,6 +144,10 @@ benches and judges every figure against the locked limits. Only a last line of `
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 <!-- record wall_time: start -->
+In the clean-clone CI run of commit 6a5db25 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 587 s on the machine of 8 cores, as printed by the command itself: 467 s for the macro's rows and 63 s for its three planted faults, with the drawn leaves' configuration (128 s of rows and 7 s for its two faults) running beside them, and the rest for the build and the unit tests. That run was the first with all six leaves extracted in every bench of the macro; drawing the bias generator, the hold block and the clock gate added no time that stands out from the spread between runs, and their three benches in the drawn leaves' configuration take about 2 run-minutes at each corner.
+
+In the clean-clone CI run of commit 1e904d2 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 677 s on the machine of 8 cores, as printed by the command itself: 548 s for the macro's rows and 62 s for its three planted faults, with the drawn core's configuration (65 s of rows) running beside them, and the rest for the build and the unit tests. That run added the recovery and SAR benches (six runs each) and eleven edges to the model bench. Its function bench took 3.8 min for its longest run, against 9.6 min in the run of 33cc892 with the same deck, so the machine itself ran that day at about two and a half times its earlier speed, and the figure below for 33cc892 is the better guide to a slow day. The benches added here took 5.3 run-minutes in this run; at the speed of the run of 33cc892 that would be about 13 run-minutes, under 2 minutes of wall time with eight runs at once.
+
 In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 2026-12-24), the whole of `make check` took 1406 s on the machine of 8 cores, as printed by the command itself: about 110 s of build and unit tests, 1192 s for the macro's rows and 103 s for its three planted faults, with the drawn core's configuration (158 s of rows) running beside them. That is within the 30 minutes that CI aims at. The same benches took 1486 s in the CI run of fa18448, which changed only documents and comments, and those of attempt 5 took 1483 s and 1626 s in two runs (attempts 5 and 6), so a run on this machine varies by about a tenth from one to the next.
 
 | Attempt | Commit | Change | make check |
@@ -148,6 +159,8 @@ In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 
 | 5 | 8dd6074 | trtol 1 again; the KLU solver in the transient benches; the decision and model benches measure from 0.5 us | 1483 s |
 | 6 | 6ac68d6 | the benches of attempt 5, with documents changed | 1626 s |
 | 7 | 33cc892 | the function bench's bursts cut to what each case needs (25.2 us in place of 28.6 us, 176 decisions in place of 244; in scratch runs of the three new decks on 6ac68d6 with local changes: at tt, cm 0.2 the same 25 pd and ready edges as the CI run of 6ac68d6 within 1 ps, and its 171 out edges outside the cut stretches within 7 ps); the wakeup bench sleeps 1.3 us after the cold release and 0.5 us after the first wake (the same wake-up times to 0.5 ps at ss_cold, cm 0.2, and the held bias before each sleep within 10 uV); the decision bench reads ten edges (1.2435 ns at ss_cold, -40 C, cm 0.2, as before) | 1406 s |
+| 8 | 1e904d2 | recovery bench and SAR bench added (rows recovery_errors, recovery_time, sar_errors), model bench with falling sizes; the equaliser and its release delay in the circuits | 677 s |
+| 9 | 6a5db25 | every leaf drawn and simulated extracted in the macro (bias generator, hold block and clock gate added); the drawn leaves' configuration gained three benches at four corners and one fault | 587 s |
 
 signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 33cc892 the macro's rows took about 8,900 run-seconds: the function bench 3346 (six runs), the offset bench 2164 (60 runs), the wakeup bench 842 (six runs), the current bench 802 (three runs, which start late by the row order and end last) and the decision bench 625 (twelve runs).
 <!-- record wall_time: end -->
@@ -209,7 +222,7 @@ a 22.2 um square of cap_mim_m3_1, its top plate (metal4) on vbp_held and its bot
 on vdd, with the transmission gate, its half-size dummies and the hold inverter in a band below.
 vbp_held leaves the top plate on metal4, away from hold and hold_n. The clock gate is one row of kit
 cells between taps, with and2_4, dlclkp_1 and clkbuf_4 side by side so that the clock path is as
-short as the row allows. Areas and extracted wiring are in the table of the drawn core above.
+short as the row allows. Areas and extracted wiring are in the table of the drawn leaves above.
 
 | Preamp | StrongARM | SR latch |
 |---|---|---|
@@ -224,36 +237,39 @@ short as the row allows. Areas and extracted wiring are in the table of the draw
 Each bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner of its rows.
 
 <!-- benches comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-25 06:15 UTC on commit 1e904d2, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/comparator.toml` of 2026-12-25 09:23 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 22.0 min | 3.8 min |
+| function | Comparator macro function: cold start, sleep, held-bias wake-up, reconnection and power-down races | function_typical, function | 6 | 19.8 min | 3.4 min |
 | decision | Decision time of the core from the clock edge to out, 1 mV alternating in sign | decision_time | 12 | 4.4 min | 0.7 min |
-| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 15.3 min | 0.4 min |
-| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 1.6 min | 0.3 min |
-| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 4.9 min | 0.8 min |
-| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 2.3 min | 0.8 min |
-| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 8.3 min | 2.9 min |
+| offset | Input offset of the core by bisection on a DC differential input | offset_sigma, offset_sigma_stretch | 60 | 11.1 min | 0.2 min |
+| noise | Input-referred noise of the preamplifier and StrongARM, an estimate from .noise | noise | 6 | 1.4 min | 0.2 min |
+| wakeup | Comparator macro held-bias wake-up after 5 us of power-down, released after and before a falling edge | wakeup, wakeup_stretch | 6 | 4.2 min | 0.7 min |
+| coldstart | Comparator macro cold start of the bias generator, held node starting at vdd and at vss | cold_start | 3 | 2.0 min | 0.8 min |
+| current | Comparator macro supply current, active at 20 MHz and in power-down with the clock running | active_current, powerdown_current | 3 | 7.1 min | 2.4 min |
 | startup | Bias generator start-up: power-down release at 90% of a supply ramp, plain ramp, cold starts, loop gain | bias_startup, bias_loop_gain | 6 | 0.4 min | 0.1 min |
 | preamp | Preamplifier gain, hysteresis, settling and headroom from the real bias | preamp_gain, preamp_hysteresis, preamp_settle | 6 | 0.2 min | 0.0 min |
 | restart | Warm restart of the bias generator behind an open hold switch | bias_restart | 3 | 0.0 min | 0.0 min |
 | hold | Bias hold with the preamp as its load: steps at entry, droop, the held bias after a warm wake | hold_droop, hold_step | 6 | 0.7 min | 0.1 min |
-| recovery | Overdrive recovery of the core: 1 mV decisions right after 400 mV, 100 mV, 0 V and 50 uV | recovery_errors, recovery_time | 6 | 2.9 min | 0.5 min |
-| sar | Three 10-bit SAR conversions on the core, residues of an ideal DAC moving in at each falling edge | sar_errors | 6 | 2.4 min | 0.4 min |
-| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 2.0 min | 0.7 min |
+| recovery | Overdrive recovery of the core: 1 mV decisions right after 400 mV, 100 mV, 0 V and 50 uV | recovery_errors, recovery_time | 6 | 2.8 min | 0.5 min |
+| sar | Three 10-bit SAR conversions on the core, residues of an ideal DAC moving in at each falling edge | sar_errors | 6 | 2.2 min | 0.4 min |
+| model | Fits the comparator model to the extracted core at one corner and compares them at 1 mV. | model_agreement, model_tdec_1mv | 3 | 1.9 min | 0.7 min |
 | logic | Logic testbenches: the model bench in Verilator and the reset test in Icarus, in $SIGNOFF_DIR | logic_bench | 1 | 0.2 min | 0.2 min |
-| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 1.3 min | 1.3 min |
+| flow | Sequencer through the ORFS flow on sky130hd: flow/run.sh [WORK], default build/flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 1.2 min | 1.2 min |
 <!-- benches comparator: end -->
 
 <!-- benches core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-25 06:06 UTC on commit 1e904d2, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
+Run: `signoff run signoff/core.toml` of 2026-12-25 09:16 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS. Times are wall times of runs that shared the machine's cores.
 
 | Bench | What it runs | Rows | Runs | Time of all runs | Longest run |
 |---|---|---|---|---|---|
-| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.2 min | 0.1 min |
-| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 6.4 min | 0.8 min |
-| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 0.8 min | 0.2 min |
+| preamp | Drawn preamplifier alone: gain, hysteresis, settling and headroom from a bench bias | preamp_gain_drawn, preamp_gain_fs | 8 | 0.2 min | 0.0 min |
+| strongarm | StrongARM decision time behind the real preamp, loaded by the SR latch and the ADC's flop | strongarm_decision | 8 | 5.4 min | 0.7 min |
+| srlatch | SR latch delay behind the StrongARM and the preamp, 1 mV alternating in sign | srlatch_delay | 4 | 0.9 min | 0.3 min |
+| hold_cell | Drawn hold block alone: held-node step as the switch opens, and its droop over the next 5 us | hold_cell_step, hold_cell_droop | 8 | 0.2 min | 0.0 min |
+| bias_cell | Bias generator alone: current of one tail unit and start time after a power-down release | bias_unit_current_drawn | 4 | 0.1 min | 0.0 min |
+| clockgate_cell | Drawn clock gate alone: clk to clk_latch delay with the StrongARM and the sequencer's flops as loads | clock_path_delay | 4 | 4.3 min | 1.3 min |
 <!-- benches core: end -->
 
 ### Simulator tolerance
@@ -347,6 +363,12 @@ in `doc/records/systematic_offset.md`, before the layout repairs (on fc88812) an
 local change). With
 all three drawn cells extracted the trip point moved from 287 uV to 53 uV away from the schematic's
 (the worse common mode), and each cell alone now adds 2 to 6 uV against 41 to 107 uV before.
+
+The hold time record (`make hold-time`, `doc/records/hold_time.md`, with its droop plot in the
+datasheet) wakes the whole macro, every leaf extracted, after sleeps of 1 to 500 ms with the clock
+stopped. Its run, finished on 3e104be, found the first decision right after 17.4 ms at ff, 1.9 V,
+85 C (236 mV of droop) and wrong after 20 ms, and right after 240 ms at tt and wrong after 289 ms.
+The datasheet's hold time stays 30 us, the sleep within the 2 mV droop budget.
 
 The gate-level race sweeps (`make race-sweeps`) run the routed sequencer with the core at tt: pd
 rising at 25 points of a clock period, and releases at 21 points from 2 ns before to 2 ns after a
