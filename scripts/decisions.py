@@ -76,6 +76,40 @@ def read_figure(text, name):
     return value
 
 
+# run folders of a sweep
+
+LEAVES = ("bias", "hold", "preamp", "strongarm", "srlatch", "clockgate")
+
+
+def run_folders(folder, pattern, what):
+    """Each run folder of a `signoff sim` sweep, in name order, with the match of its name."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise BadInput(f"{folder}: no such folder")
+    runs = []
+    for run in sorted(folder.iterdir()):
+        match = pattern.match(run.name)
+        if not match:
+            raise BadInput(f"{run.name}: not a run folder of {what}")
+        runs.append((run, match))
+    if not runs:
+        raise BadInput(f"{folder}: no runs")
+    return runs
+
+
+def extracted_blocks(cells, blocks=LEAVES):
+    """The blocks that a run simulated from their extracted netlists, from its cells.spice."""
+    cells = pathlib.Path(cells)
+    if not cells.is_file():
+        raise BadInput(f"{cells}: no such file")
+    headers = re.findall(r"^\* (\w+)(, extracted by Magic)?$", cells.read_text(errors="replace"), re.MULTILINE)
+    found = {name: bool(extracted) for name, extracted in headers if name in blocks}
+    missing = [block for block in blocks if block not in found]
+    if missing:
+        raise BadInput(f"{cells}: no netlist of {', '.join(missing)}")
+    return {block for block in blocks if found[block]}
+
+
 # signal helpers
 
 def crossings(time, value, level, rising=True):

@@ -14,9 +14,8 @@ import subprocess
 import sys
 import tomllib
 
-from decisions import BadInput, read_figure
+from decisions import LEAVES, BadInput, extracted_blocks, read_figure, run_folders
 from model_offset import git
-from systematic_offset import LEAVES, extracted_blocks
 
 CONFIG = "datasheet/datasheet.toml"
 BENCH = "holdtime"
@@ -62,29 +61,21 @@ def simulate(corner, sleeps, out, jobs):
 
 def read_runs(out):
     """One row a run: corner, sleep asked, sleep measured, droop, wake time or None, the blocks extracted."""
-    folder = pathlib.Path(out) / "spec" / BENCH
-    if not folder.is_dir():
-        raise BadInput(f"{folder}: no such folder")
     runs = []
-    for run in sorted(folder.iterdir()):
-        match = FOLDER.match(run.name)
-        if not match:
-            raise BadInput(f"{run.name}: not a run folder of corner and sleep")
+    for run, match in run_folders(pathlib.Path(out) / "spec" / BENCH, FOLDER, "corner and sleep"):
         try:
             text = (run / "post.log").read_text()
             errors = read_figure(text, "wake_errors")
             sleep = read_figure(text, "sleep_ms")
             droop = read_figure(text, "droop_mv")
             wake = read_figure(text, "wake_ns") if errors == 0 else None
-            extracted = extracted_blocks(run / "cells.spice", LEAVES)
+            extracted = extracted_blocks(run / "cells.spice")
         except (OSError, BadInput) as problem:
             raise BadInput(f"{run.name}: {problem}")
         if errors not in (0, 1):
             raise BadInput(f"{run.name}: {errors} is not a count of one wake")
         runs.append({"corner": match["corner"], "asked": seconds(match["sleep"]), "sleep_ms": sleep,
                      "droop_mv": droop, "wake_ns": wake, "extracted": ", ".join(block for block in LEAVES if block in extracted)})
-    if not runs:
-        raise BadInput(f"{folder}: no runs")
     return runs
 
 

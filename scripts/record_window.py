@@ -6,29 +6,22 @@ import pathlib
 import re
 import sys
 
-from decisions import BadInput, read_figure
+from decisions import LEAVES, BadInput, extracted_blocks, read_figure, run_folders
 from model_offset import git
-from systematic_offset import LEAVES, extracted_blocks
 
 FOLDER = re.compile(r"^(?P<corner>\w+?)_cm_(?P<cm>[0-9.]+)_delay_(?P<delay>[0-9.]+)n?$")
 
 
 def read_runs(folder):
     """One row a run: corner, cm, delay in ns, errors, margin in mV and the extracted blocks."""
-    folder = pathlib.Path(folder)
-    if not folder.is_dir():
-        raise BadInput(f"{folder}: no such folder")
     runs = []
-    for run in sorted(folder.iterdir()):
-        match = FOLDER.match(run.name)
-        if not match:
-            raise BadInput(f"{run.name}: not a run folder of corner, cm and delay")
+    for run, match in run_folders(folder, FOLDER, "corner, cm and delay"):
         try:
             text = (run / "run.log").read_text()
         except OSError as problem:
             raise BadInput(f"{run.name}: {problem}")
         try:
-            extracted = extracted_blocks(run / "cells.spice", LEAVES)
+            extracted = extracted_blocks(run / "cells.spice")
             errors = read_figure(text, "window_errors")
             margin = read_figure(text, "window_margin_mv")
         except BadInput as problem:
@@ -38,8 +31,6 @@ def read_runs(folder):
         runs.append({"name": run.name, "corner": match["corner"], "cm": float(match["cm"]), "delay": float(match["delay"]),
                      "errors": int(errors), "margin": margin,
                      "extracted": [block for block in LEAVES if block in extracted]})
-    if not runs:
-        raise BadInput(f"{folder}: no runs")
     return runs
 
 

@@ -9,10 +9,9 @@ import re
 import subprocess
 import sys
 
-from decisions import BadInput
+from decisions import BadInput, extracted_blocks
 
 BLOCKS = ("preamp", "strongarm", "srlatch")
-LEAVES = ("bias", "hold", "preamp", "strongarm", "srlatch", "clockgate")
 BENCH = "offset_systematic"
 TITLE = "# Systematic offset of the core"
 INTRODUCTION = f"""{TITLE}
@@ -57,19 +56,6 @@ def read_run(log):
     return figures
 
 
-def extracted_blocks(cells, blocks=BLOCKS):
-    """The blocks that a run simulated from their extracted netlists, from its cells.spice."""
-    cells = pathlib.Path(cells)
-    if not cells.is_file():
-        raise BadInput(f"{cells}: no such file")
-    headers = re.findall(r"^\* (\w+)(, extracted by Magic)?$", cells.read_text(errors="replace"), re.MULTILINE)
-    found = {name: bool(extracted) for name, extracted in headers if name in blocks}
-    missing = [block for block in blocks if block not in found]
-    if missing:
-        raise BadInput(f"{cells}: no netlist of {', '.join(missing)}")
-    return {block for block in blocks if found[block]}
-
-
 def case_blocks(case):
     """The blocks that a case name asks to extract: schematic, or blocks joined by +."""
     if case == "schematic":
@@ -89,7 +75,7 @@ def read_case(folder, case):
     by_mode = {}
     for log in runs:
         figures = read_run(log)
-        extracted = extracted_blocks(log.parent / "cells.spice")
+        extracted = extracted_blocks(log.parent / "cells.spice", BLOCKS)
         if extracted != wanted:
             raise BadInput(f"{log.parent}: extracted {sorted(extracted) or 'none'} for case {case}")
         mode = round(figures["common_mode"], 3)
