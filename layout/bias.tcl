@@ -321,14 +321,6 @@ if {[catch {draw} message]} {
     quit -noprompt
 }
 
-# Generated cells are named alike in every cell's session, so they take this cell's prefix.
-set cells bias
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        cellname rename $cell bias_$cell
-        lappend cells bias_$cell
-    }
-}
-writeall force {*}$cells
-gds write bias
+source [file join [file dirname [info script]] save.tcl]
+save_with_prefix bias
 quit -noprompt

@@ -222,14 +222,6 @@ if {[catch {draw} message]} {
     quit -noprompt
 }
 
-# Generated cells are named alike in every cell's session, so they take this cell's prefix.
-set cells hold
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        cellname rename $cell hold_$cell
-        lappend cells hold_$cell
-    }
-}
-writeall force {*}$cells
-gds write hold
+source [file join [file dirname [info script]] save.tcl]
+save_with_prefix hold
 quit -noprompt

@@ -434,14 +434,6 @@ if {[catch {draw} message]} {
     quit -noprompt
 }
 
-# Generated cells are named alike in every cell's session, so they take this cell's prefix.
-set cells strongarm
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        cellname rename $cell strongarm_$cell
-        lappend cells strongarm_$cell
-    }
-}
-writeall force {*}$cells
-gds write strongarm
+source [file join [file dirname [info script]] save.tcl]
+save_with_prefix strongarm
 quit -noprompt
