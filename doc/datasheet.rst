@@ -293,9 +293,9 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 09:23 UTC on commit 6
 Hold time
 ---------
 
-The held bias droops by 0.28 mV in 5 us of sleep at worst (ff, 1.9 V, 85 C, the hold_droop row of
+The held bias droops by 0.26 mV in 5 us of sleep at worst (ff, 1.9 V, 85 C, the hold_droop row of
 the run above), and the hold circuit is budgeted for 2 mV of droop. At that rate the droop reaches
-2 mV after about 35 us, so the hold time, after which rst_n must be pulsed before the release, is
+2 mV after about 38 us, so the hold time, after which rst_n must be pulsed before the release, is
 30 us. Beyond 2 mV the first decisions after a warm wake run on a lower tail current, and their
 offset and noise were not characterised there.
 
