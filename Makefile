@@ -18,6 +18,7 @@ include mk/plots.mk
 include mk/window.mk
 include mk/offset_systematic.mk
 include mk/hold_time.mk
+include mk/wire_loads.mk
 
 build: sequencer layout
 

@@ -213,8 +213,8 @@ def report(bench, waves):
     if bench == "function":
         wave = waves["function"]
         return list(count_errors(wave, _vdd(wave)).items())
-    if bench == "wakeup":
-        wave = waves["wakeup"]
+    if bench in ("wakeup", "macro_wake"):
+        wave = waves[bench]
         times = wake_times(wave, _vdd(wave))
         lines = [("wake_errors", sum(value is None for value in times))]
         lines += [(f"wake{number}_ns", value * 1e9) for number, value in enumerate(times, 1) if value is not None]
@@ -256,13 +256,13 @@ def sleep_droop(wave, vdd):
 
 DROOP_START = 200e-9
 HELD = "xdut.xcore.vbp_held"
-FILES = {"function": ["function"], "wakeup": ["wakeup"], "coldstart": ["coldstart_hi", "coldstart_lo"],
+FILES = {"function": ["function"], "wakeup": ["wakeup"], "macro_wake": ["macro_wake"], "coldstart": ["coldstart_hi", "coldstart_lo"],
          "holdtime": ["holdtime"]}
 
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: decisions.py function|wakeup|coldstart|holdtime [FOLDER]", file=sys.stderr)
+        print("usage: decisions.py function|wakeup|macro_wake|coldstart|holdtime [FOLDER]", file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:

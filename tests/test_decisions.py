@@ -140,6 +140,13 @@ class WakeUp(unittest.TestCase):
         self.assertNotIn("wakeup_ns", figures)
         self.assertEqual(figures["wake_errors"], 1)
 
+    def test_whole_macro_bench_reads_its_own_file(self):
+        macro = Macro()
+        macro.sleep(10 * PERIOD + 30e-9, 15 * PERIOD + 26e-9, 16 * PERIOD + 25.3e-9)
+        figures = dict(decisions.report("macro_wake", {"macro_wake": macro.vectors()}))
+        self.assertAlmostEqual(figures["wakeup_ns"], 17 * 50 + 4 - (15 * 50 + 26), delta=0.3)
+        self.assertEqual(figures["wake_errors"], 0)
+
     def test_cold_start_takes_the_slower_instance(self):
         fast, slow = Macro(60), Macro(60)
         fast.sleep(0, 2 * PERIOD + 26e-9, 20 * PERIOD + 25.3e-9)
