@@ -24,7 +24,7 @@ build: sequencer layout
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# every configuration, whole; the results table of the README is filled from the last run
+# every configuration, whole, then the tables in the README and under doc/ from those runs
 signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) scripts/results_table.py README.md $(CONFIGS); exit $$status

@@ -21,31 +21,41 @@ Pins
 .. list-table::
    :header-rows: 1
 
-   * - Pin
+   * - Name
      - Direction
-     - Description
+     - Layer
+     - Function
    * - vdd, vss
      - supply
+     - metal4
      - 1.7 to 1.9 V, one domain for analog and logic
    * - inp, inn
      - analog input
+     - metal3, cell edge
      - common mode 0.2 to 0.6 V, each side driven through 2 kOhm; may step from the falling edge of
-       clk, and must have made its step within 9 ns of it (input timing below)
+       clk, and must have made its step within 9 ns of it (input timing window below)
    * - clk
      - input
+     - metal3, cell edge
      - 20 MHz, 200 ps edges
    * - pd
      - input
+     - metal3, cell edge
      - power-down, asserted high, asynchronous; it always wins over the clock
    * - rst_n
      - input
-     - sequencer reset, asserted low, asynchronous; the next release is a cold start
+     - metal3, cell edge
+     - sequencer reset, asserted low, asynchronous; the next release is a cold start. It must be
+       pulsed before the release after any sleep longer than the hold time
    * - out
      - output
-     - decision, high when inp > inn; drives one sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire
+     - metal3, cell edge
+     - decision, high when inp > inn, valid 5 ns after an enabled rising edge; sample it on the
+       falling edge. It drives one sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire
    * - ready
      - output
-     - high while decisions are valid
+     - metal3, cell edge
+     - high while decisions are valid; sample it with out on the falling edge
 
 Timing
 ------
@@ -67,8 +77,8 @@ after which a warm wake is allowed. After a longer sleep the ADC must pulse rst_
 releases pd, so the sequencer makes a cold start. A cold start also follows every release that
 comes before the previous wake reached its reconnection, N_REC = 4 rising edges after ready.
 
-Input timing
-~~~~~~~~~~~~
+Input timing window
+-------------------
 
 The ADC takes out at the falling edge and then moves its DAC, so the input changes once a cycle,
 from the falling edge on, and is decided at the next rising edge. Between the two, the preamplifier
@@ -91,12 +101,63 @@ the next small decision can come out wrong.
    * - the equaliser opens (drawn StrongARM)
      - 9.8 ns (ff_hot) to 12.8 ns (fs, 1.7 V, 85 C) after the falling edge
 
-The window comes from ``make input-window`` (benches/window.sp) with the drawn cells extracted:
-500 mV, then 1 mV of the other sign, then -500 and +1 mV, each step starting the given delay after
-the falling edge with a 200 ps ramp through 2 kOhm a side. Every decision was right up to 9 ns at
-ff, 1.9 V, 85 C, up to 10 ns at tt and up to 11 ns at ss, 1.7 V, -40 C, at both common modes (input
-timing window record, run on commit 0ac29a7). The equaliser's opening was read in scratch copies
-of the window bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
+The window comes from ``make input-window`` of 2026-12-25 06:04 UTC on commit 0ac29a7 (input timing
+window record), with the preamp, StrongARM and SR latch extracted. Its bench (benches/window.sp)
+feeds 500 mV, then 1 mV of the other sign, then -500 and +1 mV, twice, each step starting the given
+delay after the falling edge with a 200 ps ramp through 2 kOhm a side, and judges all eight
+decisions from the flop. The delays swept were 0, 2, 4, 6, 8, 9, 10, 11, 12, 13 and 14 ns. The
+margin is the differential at the preamp's load nodes at the rising edge of the 1 mV decisions,
+signed so that a right decision is positive, at its worst over the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode
+     - Longest delay decided right
+     - Margin there
+     - First delay with a wrong decision
+     - Margin at delay 0
+   * - ff, 1.9 V, 85 C
+     - 0.2 V
+     - 9 ns
+     - 6.99 mV
+     - 10 ns
+     - 7.15 mV
+   * - ff, 1.9 V, 85 C
+     - 0.6 V
+     - 9 ns
+     - 7.36 mV
+     - 10 ns
+     - 7.58 mV
+   * - ss, 1.7 V, -40 C
+     - 0.2 V
+     - 11 ns
+     - 6.13 mV
+     - 12 ns
+     - 9.31 mV
+   * - ss, 1.7 V, -40 C
+     - 0.6 V
+     - 11 ns
+     - 5.28 mV
+     - 12 ns
+     - 9.20 mV
+   * - tt, 1.8 V, 27 C
+     - 0.2 V
+     - 10 ns
+     - 5.41 mV
+     - 11 ns
+     - 8.42 mV
+   * - tt, 1.8 V, 27 C
+     - 0.6 V
+     - 10 ns
+     - 4.85 mV
+     - 11 ns
+     - 8.43 mV
+
+Every decision was right up to 9 ns at ff, 1.9 V, 85 C, up to 10 ns at tt and up to 11 ns at ss,
+1.7 V, -40 C, at both common modes. The equaliser's opening was read in scratch copies of the window
+bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
 
 With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
 every corner and both common modes. They are the project's own rows, beyond the specification's,
@@ -393,9 +454,18 @@ the well overhang of its row of kit cells, which itself is 63.8 um2.
      - 3339.5 um2
 
 The hold capacitor is a 22.2 um square of cap_mim_m3_1 (493 um2), its top plate on the held node
-and its bottom plate on vdd, which shields the held node from the wiring below. The sequencer, routed by the OpenROAD flow on sky130hd, is 38 cells of
-465 um2 in a 60 um by 60 um block. The macro's top cell, which places these blocks, is not drawn
-yet.
+and its bottom plate on vdd, which shields the held node from the wiring below. The sequencer,
+routed by the OpenROAD flow on sky130hd, is 38 cells of 465 um2 in a 60 um by 60 um block.
+
+The macro's top cell places these blocks and the sequencer. Its area and extracted wiring come from
+the sign-off of the top cell alone (``signoff run signoff/macro.toml``), and ``make signoff`` writes
+them here after its run:
+
+.. layout macro: start
+
+No run of ``signoff/macro.toml`` yet.
+
+.. layout macro: end
 
 Model
 -----
@@ -439,7 +509,7 @@ bench, CI run of commit 6a5db25 with every leaf extracted).
 
 A 10-bit SAR conversion of a slow ramp with the model at tt (``make sar-record``, an ideal DAC) gave
 a worst DNL of -0.20 LSB, a worst INL of +0.18 LSB and no missing codes. The record and its run are
-in the README.
+in the SAR conversion record.
 
 Curves
 ------
@@ -472,6 +542,13 @@ named below with its date and commit. The drawn cells were extracted in every ru
    Decision time from the clock edge to out against the input difference, for the extracted core
    and for the model with the parameters fitted at 10 and 100 mV. Model bench, 2026-12-25 06:29
    UTC, commit 92801f0 with the new wake and offset pictures as its local changes.
+
+Layout
+------
+
+.. figure:: layout/comparator.png
+
+   The macro's top cell.
 
 .. list-table::
    :header-rows: 1

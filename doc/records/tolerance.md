@@ -1,3 +1,5 @@
+# Simulator tolerance
+
 The function, wakeup and coldstart benches run at a relative tolerance of 1e-3, the other benches at the 1e-4 of `[spice]` in the sign-off configurations. To check that this changes nothing they judge, the decks of the clean-clone CI run of e9a8700 (reltol 1e-4) were rerun with only the tolerance changed to 1e-3, on that run's netlists (`ngspice -b run.sp`, one thread, 2026-12-24), and `scripts/compare_edges.py` compared the edges of out, ready and their capture flops with the CI run's waveforms.
 
 | Bench and corner | Decisions judged | Edges (out, ready) | Largest edge shift | Figure at 1e-4 | Figure at 1e-3 | CPU time at 1e-3 |
@@ -11,7 +13,7 @@ The function, wakeup and coldstart benches run at a relative tolerance of 1e-3, 
 
 At 1e-4 a function run took 1000 to 1205 s with eight runs sharing the cores, and a scratch run of its first 4 us took 108 s at 1e-4 against 60 s at 1e-3 on one thread. The decision time, offset, noise, current, hold, preamp and start-up benches keep 1e-4, because their figures are fractions of a millivolt or of a nanoampere.
 
-#### Linear solver
+## Linear solver
 
 The function, wakeup, coldstart, current, decision and offset benches use ngspice's KLU solver in place of its default sparse solver (`.option klu`); the noise benches keep the default, under which .noise works. The waveforms of the clean-clone CI run of 8dd6074 (KLU) were compared with those of the CI run of 9b1d1fd (sparse solver, the same tolerances) by `scripts/compare_edges.py`:
 
@@ -25,6 +27,6 @@ In scratch runs of the CI decks of 9b1d1fd at tt (`ngspice -b` on one thread eac
 
 The only difference is in the bench's capture flops, in the function and coldstart runs at tt and ff_hot and in every wakeup run: under KLU their operating point holds a 1, which they drop at the first falling clock edge (25.4 to 25.5 ns), before ready can rise; every later edge of theirs is within 2.9 ps. The decision bench's twelve figures agree to 0.5 ps (now read at edges 10 to 26 against 20 to 36 before), and the offset sigma is 2.825 mV against 2.823 mV, with the bisection's resolution changed from 0.04 to 0.16 mV in the same commit. The model bench, which now measures from the edge at 0.55 us, fitted t0 = 0.9205 ns and tau = 12.09 ps at tt against 0.9230 ns and 12.91 ps (the spread of its decision times from 10 to 100 mV is 27.9 ps against 29.7 ps), and its rows moved from 1.107 to 1.106 ns (model_tdec_1mv) and from 11.03 to 11.13 % (model_agreement).
 
-#### Step control with the co-simulated sequencer
+## Step control with the co-simulated sequencer
 
 ngspice lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device, as the co-simulation benches do. Restoring 7 with `set xtrtol=7` cut a function run from 52,000 to 31,600 time points, but in the clean-clone CI run of c90c9c2 it gave one wrong decision at ss_cold at each common mode, which a trtol-1 rerun decided right (design failures, Co-simulation benches at trtol 7 flipped a decision), and the wake-up bench's out edges moved by up to 138 ps against trtol 1. The benches keep trtol 1.

@@ -1,3 +1,5 @@
+# CI wall time
+
 In the clean-clone CI run of commit 6a5db25 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 587 s on the machine of 8 cores, as printed by the command itself: 467 s for the macro's rows and 63 s for its three planted faults, with the drawn leaves' configuration (128 s of rows and 7 s for its two faults) running beside them, and the rest for the build and the unit tests. That run was the first with all six leaves extracted in every bench of the macro; drawing the bias generator, the hold block and the clock gate added no time that stands out from the spread between runs, and their three benches in the drawn leaves' configuration take about 2 run-minutes at each corner.
 
 In the clean-clone CI run of commit 1e904d2 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 677 s on the machine of 8 cores, as printed by the command itself: 548 s for the macro's rows and 62 s for its three planted faults, with the drawn core's configuration (65 s of rows) running beside them, and the rest for the build and the unit tests. That run added the recovery and SAR benches (six runs each) and eleven edges to the model bench. Its function bench took 3.8 min for its longest run, against 9.6 min in the run of 33cc892 with the same deck, so the machine itself ran that day at about two and a half times its earlier speed, and the figure below for 33cc892 is the better guide to a slow day. The benches added here took 5.3 run-minutes in this run; at the speed of the run of 33cc892 that would be about 13 run-minutes, under 2 minutes of wall time with eight runs at once.

@@ -1,0 +1,37 @@
+# Layout
+
+Every analog leaf is drawn by a short Magic script in `layout/`, which places the kit's device
+generators (or, for the clock gate, the kit's standard cells) and wires them on metal; `make` writes their `.mag` and `.gds` to
+`build/layout`, and nothing drawn is committed. The preamp's input pair is common-centroid, its
+four 10/1 fingers a side in two rows (ABBA over BAAB) with a dummy at each end, in its own n-well
+with a vdd ring and a substrate ring around it. Its diode loads and cross-coupled pair form a
+cross-quad, the bleed sinks sit beside their reference diode, and the six tail units, the bleed
+reference and the followers' half units share one row between dummies. The two source followers are
+mirror images beside the pair, each in its own n-well tied to its output. The StrongARM is
+mirror-symmetric about its vertical axis with its input fingers in one row (dummy ABBA dummy), and
+the SR latch is mirror-symmetric, set and reset sides alike.
+
+The bias generator's 1:4 NMOS pair is ten 5/1 fingers in one row, B B A B B B B A B B between
+dummies, each finger on its own diffusion because the two devices' sources differ (vss and the
+resistor). Its PMOS mirror is two units drawn exactly as the preamp's tail units (4/1, one finger,
+the same orientation) between dummies, so the tail mirrors the generator's branch current. The
+resistor is one straight res_high_po_0p69 strip of 21.07 um with a dummy strip on each side, and
+the start-up and power-down devices sit beside the mirror, away from the pair. The hold block is
+a 22.2 um square of cap_mim_m3_1, its top plate (metal4) on vbp_held and its bottom plate (metal3)
+on vdd, with the transmission gate, its half-size dummies and the hold inverter in a band below.
+vbp_held leaves the top plate on metal4, away from hold and hold_n. The clock gate is one row of kit
+cells between taps, with and2_4, dlclkp_1 and clkbuf_4 side by side so that the clock path is as
+short as the row allows. Areas and extracted wiring are in the layout table of the
+[sign-off runs](records/signoff_runs.md) record.
+
+| Preamp | StrongARM | SR latch |
+|---|---|---|
+| ![preamp](layout/preamp.png) | ![strongarm](layout/strongarm.png) | ![srlatch](layout/srlatch.png) |
+
+| Bias generator | Hold switch and capacitor | Clock gate |
+|---|---|---|
+| ![bias](layout/bias.png) | ![hold](layout/hold.png) | ![clockgate](layout/clockgate.png) |
+
+| Top cell |
+|---|
+| ![comparator](layout/comparator.png) |
