@@ -26,8 +26,13 @@ test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration, whole, then the tables in the README and under doc/ from those runs
+# The commit of each run is written beside its folder, so the tables name the run's commit.
+RUN_STAMP = mkdir -p build/signoff; { git rev-parse --short HEAD; \
+	git status --porcelain --untracked-files=no | grep -q . && echo with-local-changes; } \
+	> build/signoff/$$(basename $$config .toml).commit
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do $(RUN_STAMP); signoff run $$config || status=1; done; \
 	$(PYTHON) scripts/results_table.py README.md $(CONFIGS); exit $$status
 
 # the test command of the README, which CI runs
@@ -38,7 +43,7 @@ check:
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory -j3 build && $(MAKE) --no-print-directory test || status=1; \
 	if [ $$status = 0 ]; then \
-		pids=""; for config in $(CONFIGS); do \
+		pids=""; for config in $(CONFIGS); do $(RUN_STAMP); \
 			signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
 		for pid in $$pids; do wait $$pid || status=1; done; \
 		for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; fi; \

@@ -81,8 +81,8 @@ Xlatch_p reset_p q_latch_p integrator cap=0.05p
 Xlogic_p reset_p q_logic_p integrator cap=0.05p
 Xknown_p reset_p q_known_p integrator cap=0.05p
 
-* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
-* tolerance). It is kept out of the noise benches, where it breaks .noise.
+* KLU in place of the default sparse solver: the same equations, solved faster (Simulator
+* tolerance record). It is kept out of the noise benches, where it breaks .noise.
 .option klu
 
 * gear integration: trapezoidal rings on the supply currents, step to step

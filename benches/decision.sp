@@ -35,8 +35,8 @@ Xcore vdd_bias vdd_amp vdd_latch vdd_logic 0 inp inn clk pd latch_en
 + seq_ready seq_bias_pd seq_amp_pd seq_hold clk_seq ready out core
 Xcapture vflop 0 clk_b out qout capture
 
-* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
-* tolerance). It is kept out of the noise benches, where it breaks .noise.
+* KLU in place of the default sparse solver: the same equations, solved faster (Simulator
+* tolerance record). It is kept out of the noise benches, where it breaks .noise.
 .option klu
 
 .control

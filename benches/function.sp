@@ -7,12 +7,12 @@ Comparator macro function: cold start, sleep, held-bias wake-up, reconnection an
 .include fixture.spice
 
 * Relative tolerance 1e-3 here, against the 1e-4 of the precision benches: a 2 mV input is
-* judged by clock edges, and at 1e-3 the decisions and edges match a 1e-4 run to 20 ps (README, Simulator
-* tolerance).
+* judged by clock edges, and at 1e-3 the decisions and edges match a 1e-4 run to 20 ps (Simulator
+* tolerance record).
 .option reltol=1e-3
 
-* KLU in place of the default sparse solver: the same equations, solved faster (README, Simulator
-* tolerance). It is kept out of the noise benches, where it breaks .noise.
+* KLU in place of the default sparse solver: the same equations, solved faster (Simulator
+* tolerance record). It is kept out of the noise benches, where it breaks .noise.
 .option klu
 
 .param cm=0.4

@@ -33,7 +33,7 @@ Pins
      - analog input
      - metal3, cell edge
      - common mode 0.2 to 0.6 V, each side driven through 2 kOhm; may step from the falling edge of
-       clk, and must have made its step within 9 ns of it (input timing window below)
+       clk, and must have started its step within 9 ns of it (input timing window below)
    * - clk
      - input
      - metal3, cell edge

@@ -254,7 +254,7 @@ CI over its 30 minutes with the drawn cells
    tt from 1132 s to 898 s with the same 244 decisions and no error, and the two sign-off
    configurations run side by side. The clean-clone CI run of e9a8700 still took 2122 s. The CI run
    of 33cc892 took 1406 s, after the solver, window, bisection and burst changes listed in the
-   README under CI wall time.
+   CI wall time record.
 
 Block benches of the drawn core on schematic leaves
    The drawn core's preamp and StrongARM benches took their bias from the schematic generator and

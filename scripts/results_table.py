@@ -245,9 +245,20 @@ def tree_state():
     return commit, bool(dirty)
 
 
+def run_state(folder, state):
+    """The commit that the run was started on, as make wrote it beside the run's folder, else the tree's now."""
+    stamp = folder.parent / f"{folder.name}.commit"
+    if not stamp.is_file():
+        return state
+    lines = stamp.read_text().split()
+    if not lines:
+        raise SystemExit(f"results_table.py: {stamp} is empty")
+    return lines[0], len(lines) > 1
+
+
 def run_line(config_path, report, state):
     verdict = json.loads(report.read_text())["verdict"]
-    commit, dirty = state
+    commit, dirty = run_state(report.parent, state)
     stamp = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return (f"Run: `signoff run {config_path}` of {stamp} on commit {commit}"
             f"{' with local changes' if dirty else ''}, verdict SIGNOFF {verdict}.")

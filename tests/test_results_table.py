@@ -174,6 +174,16 @@ class Tables(unittest.TestCase):
         self.assertNotIn("logic_row", sheet)
         self.assertIn("   * - amp\n     - 12.3 um2\n     - 5.7 fF\n", sheet)
 
+    def test_the_commit_written_beside_the_run_is_named(self):
+        self.write("build/signoff/demo.commit", "def5678\n")
+        self.assertEqual(results_table.main("README.md", "signoff/demo.toml"), 0)
+        readme = self.texts()["README.md"]
+        self.assertIn("on commit def5678, verdict SIGNOFF PASS.", readme)
+        self.write("build/signoff/demo.commit", "def5678\nwith-local-changes\n")
+        self.write("README.md", README)
+        results_table.main("README.md", "signoff/demo.toml")
+        self.assertIn("on commit def5678 with local changes, verdict", self.texts()["README.md"])
+
     def test_the_same_markers_in_the_readme_and_a_record_are_both_filled(self):
         self.write("doc/records/signoff_runs.md", RECORD + "\n<!-- results demo: start -->\n<!-- results demo: end -->\n")
         results_table.main("README.md", "signoff/demo.toml")
