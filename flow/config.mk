@@ -18,9 +18,15 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.2
 
 # Floorplan
-# About 40 cells; the core is sized to hold one met4 and one met5 strap of the power grid.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.74 54.4
+# About 40 cells in ten rows, 45% of the core. The pins all sit on the upper edge (flow/io.tcl), which
+# faces the clock gate in the macro. Routing stays on met1 to met3, so met4 holds only the two power
+# straps (flow/pdn.tcl). The clock's layers must then start below met3, where the platform starts them.
+export DIE_AREA = 0 0 32.2 32.64
+export CORE_AREA = 1.38 2.72 30.82 29.92
 export PLACE_DENSITY = 0.5
+export MAX_ROUTING_LAYER = met3
+export MIN_CLK_ROUTING_LAYER = met2
+export PDN_TCL = $(PROJECT_ROOT)/flow/pdn.tcl
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/io.tcl
 
 export NUM_CORES ?= 2

@@ -12,7 +12,7 @@ flow: build/flow/report.txt
 sequencer-routed: build/flow/sequencer.spice
 
 # run.sh empties its work folder, so the report and the netlist are always of one run
-build/flow/report.txt: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/run.sh flow/report.tcl \
+build/flow/report.txt: rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/pdn.tcl flow/io.tcl flow/run.sh flow/report.tcl \
 		flow/figures.py mk/flow.mk
 	mkdir -p build/flow
 	set -o pipefail; flow/run.sh build/flow | tee $@.partial
