@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build
 
 include mk/sequencer.mk
+include mk/flow.mk
 include mk/layout.mk
 include mk/model.mk
-include mk/flow.mk
 include mk/races.mk
 include mk/plots.mk
 include mk/window.mk

@@ -12,7 +12,7 @@ OFFSET_RUNS := build/offset_systematic
 offset-systematic: layout
 	@status=0; mkdir -p $(OFFSET_RUNS); \
 	for case in $(OFFSET_CASES); do \
-		layouts=""; for block in $(LAYOUT_CELLS); do \
+		layouts=""; for block in $(LEAF_CELLS); do \
 			case "+$$case+" in *"+$$block+"*) layouts="$$layouts -D $${block}_layout=build/layout/$$block.mag";; esac; done; \
 		command="signoff sim offset/systematic.toml offset_systematic --corner tt --at cm=0.2,0.6"; \
 		command="$$command -j 2 --out $(OFFSET_RUNS)/$$case$$layouts"; \
