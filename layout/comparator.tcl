@@ -144,7 +144,7 @@ proc draw {} {
     # Ring
     # Two closed bands of 2 um metal4, vss outside and vdd inside. Each tie sees at most about
     # 2.5 ohm of band from its supply pin at res high (0.056 ohm/sq), so the 70 uA average drops
-    # under 0.2 mV and each mA of a clock edge's peak about 2.5 mV; the metal1 ties add up to 2 ohm
+    # under 0.2 mV and each mA of a clock edge's peak about 2.5 mV; the metal1 ties add about 2 ohm
     # more. The vdd pin crosses the outer band and the sequencer's vss strap the inner one, each
     # through a gap that a metal3 bridge below closes.
     set inner_left 2.4
