@@ -3,7 +3,7 @@
 create_clock -name clk_seq -period 50.0 [get_ports clk_seq]
 set_clock_transition 0.2 [get_clocks clk_seq]
 
-# Hold uncertainty is kept small, because the whole tree is two levels in a 50 um block. With
+# Hold uncertainty is kept small, because the whole tree is two levels in a 30 um block. With
 # 0.25 ns and a hold margin of 0.2 ns the flow put a delay cell after 8 of the 9 flops.
 set_clock_uncertainty -setup 0.25 [get_clocks clk_seq]
 set_clock_uncertainty -hold 0.05 [get_clocks clk_seq]
