@@ -15,7 +15,7 @@ Xbias vdd 0 bias_pd vbp_gen bias
 
 * hold block as a fixture: its 1 pF kit MIM from vdd, with the switch taken as closed
 Xchold vbp_gen vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-Cw_held vbp_gen 0 15f
+Cw_held vbp_gen 0 5f
 
 * preamp gate load: six tail units, the bleed unit and two half units make eight units
 Xunit1 tail vbp_gen vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

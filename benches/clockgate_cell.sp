@@ -33,7 +33,7 @@ Xgate vdd_gate vss clk pd latch_en seq_ready seq_bias_pd seq_amp_pd seq_hold
 * corners. The delay moved by under 1 ps between 0.85 and 1.3 V at ss_cold.
 Varm_in arm_in 0 {arm_cm}
 Xarm vdd_latch vss clk_latch arm_in arm_in arm_p arm_n eq strongarm
-Cw_latch clk_latch vss 8f
+Cw_latch clk_latch vss 10f
 
 * sequencer clock: ten flops holding zero, as many as the sequencer has, and 10 fF of wire to it
 Xff0 clk_seq vss vdd_seq vss vss vdd_seq vdd_seq q0 sky130_fd_sc_hd__dfrtp_1
@@ -53,7 +53,7 @@ Xready_load ready vss vss vdd_load vdd_load ready_b sky130_fd_sc_hd__inv_1
 Xbias_load bias_pd vss vss vdd_load vdd_load bias_pd_b sky130_fd_sc_hd__inv_1
 Xamp_load amp_pd vss vss vdd_load vdd_load amp_pd_b sky130_fd_sc_hd__inv_1
 Xhold_load hold vss vss vdd_load vdd_load hold_b sky130_fd_sc_hd__inv_1
-Cw_ready ready vss 6f
+Cw_ready ready vss 11f
 
 .control
 save clk clk_latch clk_seq vdd_gate

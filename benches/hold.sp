@@ -14,9 +14,9 @@ Xsrc zero cm inp inn input_source
 Vzero zero 0 0
 Xpre sup 0 inp inn vbp_held amp_pd eq amp_p amp_n preamp
 Xarm sup 0 0 amp_p amp_n arm_p arm_n eq strongarm
-Cw_held vbp_held 0 15f
-Cw_amp_p amp_p 0 4f
-Cw_amp_n amp_n 0 4f
+Cw_held vbp_held 0 3f
+Cw_amp_p amp_p 0 2f
+Cw_amp_n amp_n 0 2f
 .ends held_path
 
 * run, enter power-down, 5.3 us of sleep, warm release, switch closed 250 ns later

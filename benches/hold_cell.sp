@@ -25,7 +25,7 @@ Xdut sup 0 vbp_gen vbp_held hold hold
 
 * The drawn preamp runs on the held bias, loaded by the StrongARM in precharge, with the wire
 * between the blocks from the core.
-Cw_held vbp_held 0 15f
+Cw_held vbp_held 0 3f
 Vlow low_src 0 0
 Xamp_pd_drv vdrv 0 low_src amp_pd logic_driver
 Vcm cm 0 {cm}
@@ -33,8 +33,8 @@ Vin vin 0 0
 Xsrc vin cm inp inn input_source
 Xpre sup 0 inp inn vbp_held amp_pd eq amp_p amp_n preamp
 Xarm sup 0 0 amp_p amp_n arm_p arm_n eq strongarm
-Cw_amp_p amp_p 0 4f
-Cw_amp_n amp_n 0 4f
+Cw_amp_p amp_p 0 2f
+Cw_amp_n amp_n 0 2f
 
 .control
 save v(vbp_held) v(vbp_gen) v(hold) v(sup)

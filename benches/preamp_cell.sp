@@ -24,8 +24,8 @@ Xsrc vin cm inp inn input_source
 Xbias vdd_bias vss vbp_held bench_bias
 Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
 Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq strongarm
-Cw_amp_p amp_p vss 4f
-Cw_amp_n amp_n vss 4f
+Cw_amp_p amp_p vss 2f
+Cw_amp_n amp_n vss 2f
 
 .include $ROOT/benches/preamp_measure.spice
 .end

@@ -27,8 +27,8 @@ Vamp vdd_amp 0 {vdd}
 Xbias vdd_amp 0 vbp bench_bias
 Xamp_pd_drv vlogic 0 low_src amp_pd logic_driver
 Xpre vdd_amp 0 inp inn vbp amp_pd eq amp_p amp_n preamp
-Cw_amp_p amp_p 0 4f
-Cw_amp_n amp_n 0 4f
+Cw_amp_p amp_p 0 2f
+Cw_amp_n amp_n 0 2f
 
 * StrongARM, SR latch and the ADC's flop, clocked on the falling edge
 Xarm vdd_latch 0 clk amp_p amp_n arm_p arm_n eq strongarm

@@ -37,12 +37,12 @@ Xsr vdd_latch vss arm_p arm_n pd ready out srlatch
 Xcapture vflop vss clk_b out qout capture
 
 * estimated wire loads between blocks, as in the core
-Cw_held vbp_held vss 15f
-Cw_amp_p amp_p vss 4f
-Cw_amp_n amp_n vss 4f
-Cw_arm_p arm_p vss 3f
-Cw_arm_n arm_n vss 3f
-Cw_clk clk vss 8f
+Cw_held vbp_held vss 3f
+Cw_amp_p amp_p vss 2f
+Cw_amp_n amp_n vss 2f
+Cw_arm_p arm_p vss 4f
+Cw_arm_n arm_n vss 4f
+Cw_clk clk vss 10f
 
 .control
 save clk arm_p arm_n qout vdd_latch

@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tempfile
 
 # The top cell's flat netlist names a net of the core by its path in the schematic.
 CORE_PATH = "xcore_"
@@ -102,19 +103,44 @@ def wiring(path):
     return totals
 
 
-def compare(core_file, spice_folder, extracted, top):
+def core_nets(core):
+    """Every signal net of the core that reaches a leaf pin, with the leaves' supply pins left out."""
+    nets = []
+    for words in core["body"]:
+        if words[0].startswith("x"):
+            nets += [node for node in words[1:-1] if node not in nets]
+    return [net for net in nets if net != "vss" and not net.startswith("vdd")]
+
+
+def top_names(top_file, top):
+    """Each port of the core by the name of the net that the top cell joins it to."""
+    subs = subcircuits(top_file)
+    if top not in subs:
+        raise BadInput(f"{top_file} has no subcircuit {top}")
+    for words in subs[top]["body"]:
+        if words[-1] == "core":
+            return words[0], words[1:-1]
+    raise BadInput(f"the {top} subcircuit has no core instance")
+
+
+def compare(core_file, spice_folder, extracted, top, top_file=None):
     core = subcircuits(core_file)["core"]
     leaves = {}
     for path in sorted(pathlib.Path(spice_folder).glob("*.spice")):
         leaves.update(subcircuits(path))
+    ports = dict(zip(core["ports"], core["ports"]))
+    prefix = CORE_PATH
+    if top_file is not None:
+        instance, nodes = top_names(top_file, top)
+        prefix = instance + "_"
+        ports = dict(zip(core["ports"], nodes))
     top_wiring = wiring(pathlib.Path(extracted) / f"{top}.spice")
+    loads = estimates(core)
     rows = []
-    for net, estimate in estimates(core).items():
-        name = CORE_PATH + net
-        if name not in top_wiring and net in top_wiring:
-            name = net
+    for net in core_nets(core):
+        name = ports[net] if net in ports else prefix + net
         if name not in top_wiring:
-            raise BadInput(f"the top cell's netlist has no net {CORE_PATH + net}")
+            raise BadInput(f"the top cell's netlist has no net {name}")
         inside = 0.0
         pins = pins_on(core, leaves, net)
         for _instance, leaf, pin in pins:
@@ -122,13 +148,22 @@ def compare(core_file, spice_folder, extracted, top):
             if pin not in leaf_wiring:
                 raise BadInput(f"the extracted {leaf} has no wiring on its pin {pin}")
             inside += leaf_wiring[pin]
-        rows.append({"net": net, "estimate": estimate, "total": top_wiring[name], "inside": inside,
-                     "between": top_wiring[name] - inside,
+        rows.append({"net": net, "estimate": loads.get(net), "total": top_wiring[name], "inside": inside,
+                     "between": top_wiring[name] - inside, "top": name,
                      "pins": ", ".join(f"{leaf}.{pin}" for _instance, leaf, pin in pins)})
+    missing = set(loads) - {row["net"] for row in rows}
+    if missing:
+        raise BadInput(f"estimates on nets that join no leaf: {', '.join(sorted(missing))}")
     return rows
 
 
+def ff_text(value):
+    return "none" if value is None else f"{value:.1f}"
+
+
 def verdict(row):
+    if row["estimate"] is None:
+        return "no estimate"
     if row["between"] > 2 * row["estimate"]:
         return "low by more than half: raise"
     if row["between"] > row["estimate"]:
@@ -136,19 +171,41 @@ def verdict(row):
     return "covers it"
 
 
-def record(rows, command, commit):
+def earlier_estimates(commit, core_file):
+    """The core's estimates as they stood at an earlier commit."""
+    shown = subprocess.run(["git", "show", f"{commit}:{core_file}"], capture_output=True, text=True)
+    if shown.returncode:
+        raise BadInput(f"git has no {core_file} at {commit}: {shown.stderr.strip()}")
+    with tempfile.NamedTemporaryFile("w", suffix=".spice") as copy:
+        copy.write(shown.stdout)
+        copy.flush()
+        return estimates(subcircuits(copy.name)["core"])
+
+
+def record(rows, command, commit, before=None):
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"Wire loads between the core's blocks, from `{command}` of {stamp} on commit {commit}. "
              "Each estimate of spice/core.spice (a capacitor to vss) is set against the wiring that the top cell's "
              "extraction puts on the same net, less the wiring inside the leaves on their own pins, which each "
              "leaf's extraction already carries in every bench. Wiring is every extracted capacitance of the net's "
              "wires (to ground and coupling to other nets), not the gates and junctions of the devices on it.",
-             "",
-             "| Net | Leaf pins | Estimate (fF) | Top cell, whole net (fF) | Inside the leaves (fF) | Between the leaves (fF) | Estimate against it |",
-             "|---|---|---|---|---|---|---|"]
+             ""]
+    earlier = []
+    if before is not None:
+        name, loads = before
+        lines[-1:] = ["", f"The earlier column holds the estimates of commit {name}, set against the same extraction.", ""]
+        earlier = [("Earlier estimate (fF)", "Earlier against it", loads)]
+    head = ["Net", "Leaf pins", "Top cell, whole net (fF)", "Inside the leaves (fF)", "Between the leaves (fF)"]
+    head += [title for title, _verdict, _loads in earlier for title in (title, _verdict)]
+    head += ["Estimate (fF)", "Estimate against it"]
+    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for row in rows:
-        lines.append(f"| {row['net']} | {row['pins']} | {row['estimate']:.1f} | {row['total']:.1f} | {row['inside']:.1f} "
-                     f"| {row['between']:.1f} | {verdict(row)} |")
+        cells = [row["net"], row["pins"], f"{row['total']:.1f}", f"{row['inside']:.1f}", f"{row['between']:.1f}"]
+        for _title, _verdict, loads in earlier:
+            old = dict(row, estimate=loads.get(row["net"]))
+            cells += [ff_text(old["estimate"]), verdict(old)]
+        cells += [ff_text(row["estimate"]), verdict(row)]
+        lines.append("| " + " | ".join(cells) + " |")
     lines += ["", "Written by scripts/wire_loads.py; do not edit it by hand."]
     return "\n".join(lines) + "\n"
 
@@ -159,17 +216,27 @@ def main(argv=None):
     parser.add_argument("--spice", default="spice")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--top", default="comparator")
+    parser.add_argument("--top-schematic", default="spice/comparator.spice")
     parser.add_argument("--command", default="make wire-loads")
+    parser.add_argument("--before", help="a commit whose estimates are set beside the present ones")
     parser.add_argument("output")
     options = parser.parse_args(argv)
     try:
-        rows = compare(options.core, options.spice, options.extracted, options.top)
+        rows = compare(options.core, options.spice, options.extracted, options.top, options.top_schematic)
     except (BadInput, FileNotFoundError) as error:
         print(f"wire_loads.py: {error}", file=sys.stderr)
         return 1
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    text = record(rows, options.command, commit + (" with local changes" if dirty else ""))
+    before = None
+    if options.before:
+        try:
+            name = subprocess.run(["git", "rev-parse", "--short", options.before], capture_output=True, text=True, check=True).stdout.strip()
+            before = (name, earlier_estimates(name, options.core))
+        except (BadInput, subprocess.CalledProcessError) as error:
+            print(f"wire_loads.py: {error}", file=sys.stderr)
+            return 1
+    text = record(rows, options.command, commit + (" with local changes" if dirty else ""), before)
     pathlib.Path(options.output).write_text(text)
     print(text, end="")
     return 0

@@ -41,17 +41,21 @@ class WireLoads(unittest.TestCase):
         return wire_loads.compare(self.root / "core.spice", self.root / "spice", self.root / "extracted", "top")
 
     def test_between_blocks_is_top_less_leaves(self):
-        rows = self.top(".subckt top vdd vss\nCw0 xcore_held vss 8f\nCw1 xcore_held xcore_xone_in 6f\n.ends\n")
-        self.assertEqual(len(rows), 1)
+        rows = self.top(".subckt top vdd vss\nCw0 xcore_held vss 8f\nCw1 xcore_held xcore_xone_in 6f\nCw2 a vss 1f\n.ends\n")
+        self.assertEqual([row["net"] for row in rows], ["a", "held"])
+        self.assertEqual(wire_loads.verdict(rows[0]), "no estimate")
+        rows = rows[1:]
         self.assertAlmostEqual(rows[0]["inside"], 6.0)
         self.assertAlmostEqual(rows[0]["between"], 8.0)
         self.assertEqual(rows[0]["pins"], "one.out, two.bias")
         self.assertEqual(wire_loads.verdict(rows[0]), "covers it")
 
     def test_estimate_low_by_more_than_half(self):
-        rows = self.top(".subckt top vdd vss\nCw0 xcore_held vss 27f\n.ends\n")
-        self.assertAlmostEqual(rows[0]["between"], 21.0)
-        self.assertEqual(wire_loads.verdict(rows[0]), "low by more than half: raise")
+        rows = self.top(".subckt top vdd vss\nCw0 xcore_held vss 27f\nCw1 a vss 1f\n.ends\n")
+        self.assertAlmostEqual(rows[1]["between"], 21.0)
+        self.assertEqual(wire_loads.verdict(rows[1]), "low by more than half: raise")
+        text = wire_loads.record(rows, "make wire-loads", "abc1234", ("def5678", {"held": 30.0}))
+        self.assertIn("| held | one.out, two.bias | 27.0 | 6.0 | 21.0 | 30.0 | covers it | 10.0 | low by more than half: raise |", text)
 
     def test_missing_net_fails(self):
         with self.assertRaises(wire_loads.BadInput):
