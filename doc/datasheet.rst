@@ -455,7 +455,8 @@ the well overhang of its row of kit cells, which itself is 63.8 um2.
 
 The hold capacitor is a 22.2 um square of cap_mim_m3_1 (493 um2), its top plate on the held node
 and its bottom plate on vdd, which shields the held node from the wiring below. The sequencer,
-routed by the OpenROAD flow on sky130hd, is 38 cells of 465 um2 in a 60 um by 60 um block.
+routed by the OpenROAD flow on sky130hd, is 38 cells of 465 um2 in a 32.2 um by 32.6 um block,
+routed on metal1 to metal3 with its pins on the edge that faces the clock gate.
 
 The macro's top cell places these blocks and the sequencer. Its area and extracted wiring come from
 the sign-off of the top cell alone (``signoff run signoff/macro.toml``), and ``make signoff`` writes
@@ -548,7 +549,16 @@ Layout
 
 .. figure:: layout/comparator.png
 
-   The macro's top cell.
+   The macro's top cell, 68.9 um by 114.2 um: the sequencer at the bottom left with the clock gate
+   above it, the bias generator and the hold capacitor above those, and the signal path (preamp,
+   StrongARM, SR latch) on one vertical axis at the right, inputs at the top edge.
+
+The top cell is enclosed by two 2 um metal4 bands, vss outside and vdd inside, which the leaves and
+the sequencer's own straps join. vdd and vss are pins on those bands at the left edge (metal4), inp
+and inn leave at the top edge and the digital pins at the bottom edge (metal3). The LEF is of class
+BLOCK, and its obstructions cover the whole cell on metal1 to metal4 and metal5 over the hold
+capacitor, so a grid above can't couple into the held node. A power grid on metal5 elsewhere over
+the cell is allowed; the supplies connect at the vdd and vss pins.
 
 .. list-table::
    :header-rows: 1

@@ -204,6 +204,42 @@ Kit cells saved back into the kit
    The clock gate places kit cells from the kit's mag folder, which is writable here. A
    ``writeall`` would save the kit's own views again, so the script saves its top cell alone.
 
+Sequencer routed on three layers with no layer for its clock
+   To keep metal4 and metal5 free for the top cell's ring, the flow was told to route the sequencer
+   on metal1 to metal3 only. ORFS then stopped with ODB-0137 (minimum routing layer above the
+   maximum), because the clock's minimum layer defaults to metal4. Its minimum clock layer is set to
+   metal2 now.
+
+Core wire estimates in the top cell's LVS schematic
+   LVS of the first top cell stopped on "the schematic holds ideal elements": the Cw_* estimates of
+   spice/core.spice. The top cell draws those wires, so make types out a copy of the core without
+   them for the top cell's LVS, and the benches keep the estimates.
+
+Sequencer cells that failed DRC inside the top cell
+   Reading the flow's GDS as editable cells gave one KLayout nsdm.1 marker where a flop, a tap and
+   an inverter abut, and Magic 14 licon.8a markers inside the flow's own copy of clkdlybuf4s15_1,
+   which differs from the kit's. Flattening the block gave 581 licon.11 markers. The block is now
+   read read-only over the kit cells' own views (``gds noduplicates``) and kept as a cell, which
+   is clean in both decks.
+
+Notches and slivers at the top cell's pins
+   A strap that covered only part of the sequencer's amp_pd pin left a metal2 notch (m2.2 and
+   met2.2, four markers), and the clk pin was drawn with a 0.045 um sliver of metal3 that broke
+   met3.6 at the bottom pads. Straps now cover whole pins, the pads are taller with the label below
+   the via, and the via stack of eq has a 0.5 um pad.
+
+Equaliser strap coupled to one side
+   The first route of eq passed nearer amp_n than amp_p, 0.62 fF against 0.17 fF in the extracted
+   top cell, which is a systematic offset term at every release of the equaliser. eq now runs up the
+   StrongARM's axis on metal4 and enters with stubs of equal length, 0.273 and 0.280 fF.
+
+Wire estimates left on the nets that had none
+   The top cell's extraction showed 21 fF of wire on amp_pd and 14 fF on pd between blocks, where
+   the core had no estimate, and clk_latch, ready, eq, arm_p and arm_n above theirs by less than
+   half. The core now carries the extracted figure of every net between blocks, rounded up to
+   whole femtofarads, and the block benches the same loads. The held node's estimate fell from
+   15 fF to 3 fF, since a larger one flatters its step and droop.
+
 Benches and tools
 -----------------
 

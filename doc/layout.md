@@ -32,6 +32,25 @@ short as the row allows. Areas and extracted wiring are in the layout table of t
 |---|---|---|
 | ![bias](layout/bias.png) | ![hold](layout/hold.png) | ![clockgate](layout/clockgate.png) |
 
+## Top cell
+
+`layout/comparator.tcl` places the six leaves and the sequencer's routed block from the flow, joins
+them by straight straps and writes the top cell and its LEF. The preamp, StrongARM and SR latch
+share one vertical axis on the right, the StrongARM upside down so that its inputs face the preamp's
+outputs and the SR latch mirrored so that arm_p and arm_n reach it without crossing. clk_latch and eq
+enter the StrongARM with stubs of equal length on each side of the axis, so both halves see the same
+coupling. The hold block sits beside the preamp's bias pin with the bias generator below it, and
+vbp_held runs about 16 um on metal3 under the vdd band and a 3 um metal4 riser, and the top cell's
+extraction finds no coupling from it to any clock net and at most 0.4 fF to a control net (amp_pd). The clock gate sits above the sequencer with its pins facing
+it. The sequencer's die is 32.2 um by 32.6 um, routed on metal1 to metal3, with its pins on the edge
+toward the clock gate (`flow/io.tcl`) and one metal4 strap of each supply (`flow/pdn.tcl`); Magic
+reads its GDS read-only over the kit cells' own views.
+
+Two closed 2 um metal4 bands, vss outside and vdd inside, carry the supplies; from a pin to any block
+there is at most about 2.5 Ohm of band at the high resistance corner, under 0.2 mV at the macro's
+70 uA. The wire loads between blocks that the top cell draws are compared with the core's estimates
+in the [wire loads](records/wire_loads.md) record.
+
 | Top cell |
 |---|
 | ![comparator](layout/comparator.png) |
