@@ -16,6 +16,7 @@ simulator tolerance are kept here as well.
 | [Hold time](hold_time.md) | `make hold-time` |
 | [Gate-level race sweeps](races.md) | `make race-sweeps` |
 | [Pin loads](pin_loads.md) | `make pin-loads` |
+| [Wire loads between blocks](wire_loads.md) | `make wire-loads` |
 
 The systematic offset of the core, with mismatch off at tt, is recorded by `make offset-systematic`
 in `doc/records/systematic_offset.md`, before the layout repairs (on fc88812) and after them (on
