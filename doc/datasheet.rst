@@ -28,34 +28,34 @@ Pins
      - Function
    * - vdd, vss
      - supply
-     - metal4
+     - metal4, left edge
      - 1.7 to 1.9 V, one domain for analog and logic
    * - inp, inn
      - analog input
-     - metal3, cell edge
+     - metal3, top edge
      - common mode 0.2 to 0.6 V, each side driven through 2 kOhm; may step from the falling edge of
        clk, and must have started its step within 9 ns of it (input timing window below)
    * - clk
      - input
-     - metal3, cell edge
+     - metal3, bottom edge
      - 20 MHz, 200 ps edges
    * - pd
      - input
-     - metal3, cell edge
+     - metal3, bottom edge
      - power-down, asserted high, asynchronous; it always wins over the clock
    * - rst_n
      - input
-     - metal3, cell edge
+     - metal3, bottom edge
      - sequencer reset, asserted low, asynchronous; the next release is a cold start. It must be
        pulsed before the release after any sleep longer than the hold time
    * - out
      - output
-     - metal3, cell edge
+     - metal3, bottom edge
      - decision, high when inp > inn, valid 5 ns after an enabled rising edge; sample it on the
        falling edge. It drives one sky130_fd_sc_hd__dfxtp_1 and 10 fF of wire
    * - ready
      - output
-     - metal3, cell edge
+     - metal3, bottom edge
      - high while decisions are valid; sample it with out on the falling edge
 
 Timing

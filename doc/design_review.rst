@@ -401,6 +401,48 @@ reading the extracted netlists, and from the hold-time target.
        289 ms (run finished on 3e104be).
      - ``make hold-time`` (hold time record and its droop plot in the datasheet); hold_droop
 
+The top cell
+------------
+
+Findings 34 to 36 came from the first extraction of the whole top cell, read net by net against the
+core's estimates (wire loads record, ``make wire-loads`` on 015d1d2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The core carried estimates on eight nets only. The drawn wires between the blocks put 21 fF
+       on amp_pd, 14 fF on pd and 8.5 fF on clk where there was no estimate, and 9.4 fF on
+       clk_latch and 10.5 fF on ready against estimates of 8 and 6 fF. No estimate was low by more
+       than half.
+     - margin
+     - The core now carries the extracted wiring of every net between blocks, rounded up to whole
+       femtofarads, and each block bench carries the same loads. The clock path at ss, -40 C went
+       from 0.719 to 0.723 ns (clock gate bench, scratch run on 015d1d2).
+     - every row of the macro and the drawn leaves, which run on these loads; the wire loads record
+   * - 35
+     - The held node's estimate (15 fF) was six times its drawn wire between the blocks (2.6 fF). A
+       larger capacitance there flatters the held node's step and droop, by about 1% here.
+     - margin
+     - The estimate is 3 fF, as drawn, rounded up.
+     - hold_step and hold_droop; hold_cell_step and hold_cell_droop
+   * - 36
+     - The first route of eq in the top cell passed nearer amp_n than amp_p (0.62 against 0.17 fF),
+       so every release of the equaliser would kick the two preamp outputs unequally, a systematic
+       offset that no bench of the core sees, because the core's benches run the leaves with
+       estimated wires between them.
+     - margin
+     - eq runs up the StrongARM's axis on metal4 and enters with stubs of equal length: 0.273 and
+       0.280 fF in the top cell's extraction.
+     - no bench: the couplings are read from the top cell's extraction. The whole-macro rows
+       (macro_wake_errors, macro_wakeup) run on that extraction with 2 mV inputs only.
+
 Departures from the plan
 ------------------------
 

@@ -88,17 +88,17 @@ No run of `signoff/macro.toml` yet.
 
 | Name | Direction | Layer | Function |
 |---|---|---|---|
-| vdd, vss | supply | metal4 | 1.7 to 1.9 V, one domain for analog and logic |
-| inp, inn | analog input | metal3, cell edge | common mode 0.2 to 0.6 V, each side driven through 2 kOhm |
-| clk | input | metal3, cell edge | 20 MHz, 200 ps edges |
-| pd | input | metal3, cell edge | power-down, asserted high, asynchronous |
-| rst_n | input | metal3, cell edge | sequencer reset, asserted low, asynchronous; the next release is a cold start. It must be pulsed before the release after any sleep longer than the hold time |
-| out | output | metal3, cell edge | decision, high when inp > inn, valid 5 ns after an enabled rising edge; sample it on the falling edge |
-| ready | output | metal3, cell edge | high while decisions are valid; sample it with out on the falling edge |
+| vdd, vss | supply | metal4, left edge | 1.7 to 1.9 V, one domain for analog and logic |
+| inp, inn | analog input | metal3, top edge | common mode 0.2 to 0.6 V, each side driven through 2 kOhm |
+| clk | input | metal3, bottom edge | 20 MHz, 200 ps edges |
+| pd | input | metal3, bottom edge | power-down, asserted high, asynchronous |
+| rst_n | input | metal3, bottom edge | sequencer reset, asserted low, asynchronous; the next release is a cold start. It must be pulsed before the release after any sleep longer than the hold time |
+| out | output | metal3, bottom edge | decision, high when inp > inn, valid 5 ns after an enabled rising edge; sample it on the falling edge |
+| ready | output | metal3, bottom edge | high while decisions are valid; sample it with out on the falling edge |
 
 ## Area
 
-The top cell places the six drawn leaves and the sequencer's routed block. Its area comes from its own sign-off (`signoff/macro.toml`), and the areas of the leaves are in the datasheet.
+The top cell places the six drawn leaves and the sequencer's routed block (68.9 um by 114.2 um, picture in the [layout notes](doc/layout.md)). `make` writes its GDS and its LEF to `build/layout/` (`comparator.gds`, `comparator.lef`). The LEF is of class BLOCK, and its obstructions cover the whole cell on metal1 to metal4 and metal5 over the hold capacitor, so a power grid above keeps off the held node. Its area comes from its own sign-off (`signoff/macro.toml`), and the areas of the leaves are in the datasheet.
 
 <!-- layout macro: start -->
 No run of `signoff/macro.toml` yet.

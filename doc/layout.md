@@ -37,17 +37,20 @@ short as the row allows. Areas and extracted wiring are in the layout table of t
 `layout/comparator.tcl` places the six leaves and the sequencer's routed block from the flow, joins
 them by straight straps and writes the top cell and its LEF. The preamp, StrongARM and SR latch
 share one vertical axis on the right, the StrongARM upside down so that its inputs face the preamp's
-outputs and the SR latch mirrored so that arm_p and arm_n reach it without crossing. clk_latch and eq
-enter the StrongARM with stubs of equal length on each side of the axis, so both halves see the same
-coupling. The hold block sits beside the preamp's bias pin with the bias generator below it, and
-vbp_held runs about 16 um on metal3 under the vdd band and a 3 um metal4 riser, and the top cell's
-extraction finds no coupling from it to any clock net and at most 0.4 fF to a control net (amp_pd). The clock gate sits above the sequencer with its pins facing
-it. The sequencer's die is 32.2 um by 32.6 um, routed on metal1 to metal3, with its pins on the edge
-toward the clock gate (`flow/io.tcl`) and one metal4 strap of each supply (`flow/pdn.tcl`); Magic
-reads its GDS read-only over the kit cells' own views.
+outputs and the SR latch mirrored so that arm_p and arm_n reach it without crossing. clk_latch and
+eq enter the StrongARM with stubs of equal length on each side of the axis, so both halves see the
+same coupling (eq to amp_p and amp_n 0.273 and 0.280 fF, clk_latch to arm_p and arm_n 0.925 and
+0.928 fF, from the top cell's extraction of `make wire-loads` on 015d1d2). The hold block sits
+beside the preamp's bias pin with the bias generator below it, and vbp_held runs about 16 um on
+metal3 under the vdd band and a 3 um metal4 riser, and the same extraction finds no coupling from it
+to any clock net and at most 0.4 fF to a control net (amp_pd). The clock gate sits above the
+sequencer with its pins facing it. The sequencer's die is 32.2 um by 32.6 um, routed on metal1 to
+metal3, with its pins on the edge toward the clock gate (`flow/io.tcl`) and one metal4 strap of each
+supply (`flow/pdn.tcl`); Magic reads its GDS read-only over the kit cells' own views.
 
 Two closed 2 um metal4 bands, vss outside and vdd inside, carry the supplies; from a pin to any block
-there is at most about 2.5 Ohm of band at the high resistance corner, under 0.2 mV at the macro's
+there is at most about 2.5 Ohm of band at the high resistance corner (from metal4's sheet
+resistance, not extracted), under 0.2 mV at the macro's
 70 uA. The wire loads between blocks that the top cell draws are compared with the core's estimates
 in the [wire loads](records/wire_loads.md) record.
 
