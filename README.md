@@ -119,6 +119,6 @@ No run of `signoff/macro.toml` yet.
 - [Design review](doc/design_review.rst): the findings of the design reviews and what covers each.
 - [Design failures](doc/failures.rst): each design failure met while building, with its cause and fix.
 - [Corner crossings](doc/crossings.rst): the runs of each block's short bench at the corner crossings beyond the specification's three corners.
-- [Layout](doc/layout.md): how each leaf is drawn, with pictures.
+- [Layout](doc/layout.md): how each leaf and the top cell are drawn, with pictures.
 - [Building and checking](doc/development.md): the file of each block, every make target and the tools that the build needs.
 - [Records](doc/records/index.md): the results of runs too long for CI, the full sign-off tables, the CI wall time and the simulator tolerance.

@@ -12,10 +12,10 @@ Every block is one file, and `make` builds what the benches need into `build/`.
 | `spice/strongarm.spice`, `layout/strongarm.tcl` | StrongARM latch with an nfet_01v8_lvt input pair, and the preamp equaliser's drive: a NAND of its outputs and a release delay of about 10 ns; drawn |
 | `spice/srlatch.spice`, `layout/srlatch.tcl` | blocking gate, NAND SR latch and output driver; drawn |
 | `spice/clockgate.spice`, `layout/clockgate.tcl` | kit cells: clock gated by pd, latch clock gate, buffers for the sequencer's outputs; drawn as one row with taps |
-| `spice/core.spice` | the analog core: all of the above |
-| `spice/comparator.spice` | the macro: core and sequencer |
+| `spice/core.spice` | the analog core: all of the above, with the wire loads between them from the top cell's extraction |
+| `spice/comparator.spice`, `layout/comparator.tcl` | the macro: core and sequencer; its top cell places the drawn leaves and the sequencer's routed block, and writes the LEF |
 | `rtl/sequencer.sv` | wake-up sequencer |
-| `flow/` | the sequencer's ORFS configuration, constraints and run script, and the writer of its routed netlist as SPICE |
+| `flow/` | the sequencer's ORFS configuration, constraints, pin placement and power grid, run script, and the writer of its routed netlist as SPICE |
 | `model/comparator_model.sv` | real-number model of the macro around the sequencer RTL, with its decision and SAR testbenches |
 | `tests/logic/` | the Verilator testbench around the model and the Icarus reset test |
 | `spice/sequencer_cosim.spice` | the sequencer as a Verilator co-simulation in ngspice (built by `make`) |
@@ -24,7 +24,7 @@ Every block is one file, and `make` builds what the benches need into `build/`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's co-simulation library, runs the sequencer through the OpenROAD flow and types its routed netlist out as kit-cell SPICE (`build/flow`), and draws the layouts of the drawn cells in `build/layout` |
+| `make` | builds the sequencer's co-simulation library, runs the sequencer through the OpenROAD flow and types its routed netlist out as kit-cell SPICE (`build/flow`), draws the layouts of the drawn cells in `build/layout`, and assembles the macro's top cell with its LEF there (`comparator.gds`, `comparator.mag`, `comparator.lef`) |
 | `make signoff` | builds everything, runs `signoff run` on each configuration in `signoff/`, and fills the tables of the README, the datasheet and the sign-off runs record |
 | `make check` | the test command: builds everything from source, runs the tests of the measurement code, runs `signoff run` on each configuration, prints `signoff/pending` and its own wall time |
 | `make offset-schematic` | runs the offset bench on the schematic core (30 fixed-seed samples at tt) and writes its record, `doc/records/offset_schematic.md` |
@@ -36,6 +36,7 @@ Every block is one file, and `make` builds what the benches need into `build/`.
 | `make hold-time` | warm wakes after sleeps of 1 to 500 ms with the clock stopped at tt and ff_hot, narrowed where the first decision turns wrong, written to `doc/records/hold_time.md` with its droop plot `doc/plots/hold_droop.png` |
 | `make input-window` | the window bench swept over the delay of the input's step after the falling edge at each corner and common mode, written to `doc/records/input_window.md` |
 | `make race-sweeps` | pd rising over a clock period and releases around a falling edge on the routed sequencer with the core, at tt, written to `doc/records/races.md` |
+| `make wire-loads` | extracts the leaves and the top cell and sets the core's wire-load estimates against the top cell's wiring between blocks, written to `doc/records/wire_loads.md` (`WIRE_BEFORE=COMMIT` adds the estimates of an earlier commit) |
 | `make pin-loads` | the load of clk, pd and rst_n on their drivers at each corner, for the datasheet |
 | `make plots` | the datasheet's curves in `doc/plots/` (installs matplotlib for the Python that draws them) |
 | `crossings/run.sh --schematic` | runs each block's short bench at the corner crossings of `crossings/crossings.toml` (outside CI; results in `doc/crossings.rst`) |
