@@ -163,7 +163,7 @@ bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
 
 With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
 every corner and both common modes. They are the project's own rows, beyond the specification's,
-and these figures are from the CI run of commit 6a5db25 with every leaf extracted.
+and these figures are from the CI run of commit c7897a6 with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ and these figures are from the CI run of commit 6a5db25 with every leaf extracte
    * - recovery_time
      - clock to out of those 1 mV decisions
      - 5 ns
-     - 1.360 ns (ss_cold)
+     - 1.426 ns (ss_cold)
    * - sar_errors
      - wrong decisions in three 10-bit conversions from an ideal 1 V DAC near the 255/256, 511/512
        and 767/768 transitions (residues under 1 mV not judged)
@@ -237,7 +237,7 @@ discharging, so it reads above the settled current: at ss_cold, 2.56 nA there in
 
 .. results comparator: start
 
-Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 09:23 UTC on commit 6a5db25 with local changes, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c7897a6, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -262,55 +262,55 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 09:23 UTC on commit 6
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - decision_time
      - at most 5 ns
-     - 1.4971 ns
+     - 1.5638 ns
      - ss_cold cm=0.6 temp=85 vdd=1.7
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - offset_sigma
      - at most 4 mV
-     - 2.3525 mV
+     - 2.3413 mV
      - tt cm=0.2, sigma of 30 samples
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - noise
      - at most 0.8 mV rms
-     - 0.21555 mV rms
+     - 0.21687 mV rms
      - ff_hot cm=0.2 temp=85
      - met on the schematic
      - extracted bias, hold, preamp, strongarm
    * - wakeup
      - at most 200 ns
-     - 75.43 ns
-     - ss_cold cm=0.2 temp=85
+     - 75.477 ns
+     - ss_cold cm=0.6 temp=85
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - cold_start
      - at most 2 us
-     - 0.67523 us
+     - 0.67529 us
      - ss_cold
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - active_current
      - at most 110 uA
-     - 68.176 uA
+     - 68.517 uA
      - tt
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - powerdown_current
      - at most 200 nA
-     - 10.6 nA
+     - 10.593 nA
      - ff_hot
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - bias_startup
      - at most 2 us
-     - 0.20882 us
+     - 0.20884 us
      - ss_cold temp=-40
      - met on the schematic
      - extracted bias, hold
    * - model_agreement
      - at most 20 %
-     - 10.722 %
+     - 10.608 %
      - ss_cold
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
@@ -322,13 +322,13 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 09:23 UTC on commit 6
      - no SPICE netlist (logic or flow)
    * - flow_setup_slack
      - at least 0 ns
-     - 11.954 ns
+     - 11.945 ns
      - tt
      - met
      - no SPICE netlist (logic or flow)
    * - flow_hold_slack
      - at least 0 ns
-     - 0.1874 ns
+     - 0.1901 ns
      - tt
      - met
      - no SPICE netlist (logic or flow)
@@ -340,14 +340,14 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 09:23 UTC on commit 6
      - no SPICE netlist (logic or flow)
    * - offset_sigma_stretch
      - at most 2 mV
-     - 2.3525 mV
+     - 2.3413 mV
      - tt cm=0.2, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - wakeup_stretch
      - at most 100 ns
-     - 75.43 ns
-     - ss_cold cm=0.2 temp=85
+     - 75.477 ns
+     - ss_cold cm=0.6 temp=85
      - met on the schematic (stretch)
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
 
@@ -359,7 +359,17 @@ of the other sign at entry, at 85 C at each corner.
 
 .. results macro: start
 
-No run of ``signoff/macro.toml`` yet.
+Run: ``signoff run signoff/macro.toml`` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Netlist
 
 .. results macro: end
 
@@ -476,7 +486,17 @@ them here after its run:
 
 .. layout macro: start
 
-No run of ``signoff/macro.toml`` yet.
+Run: ``signoff run signoff/macro.toml`` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring capacitance
+   * - comparator
+     - 7868.4 um2
+     - 923.2 fF
 
 .. layout macro: end
 
@@ -495,15 +515,15 @@ the decision time::
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
 ``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
-commit 6a5db25:
+commit c7897a6:
 
 .. code-block:: text
 
-   t0_ns = 1.003868
-   tau_ns = 0.015695
+   t0_ns = 1.057053
+   tau_ns = 0.017349
    v0_mv = 1
    offset_sigma_mv = 2.998800
-   noise_mv = 0.166503
+   noise_mv = 0.167642
    seed = 1
 
 The model bench of the sign-off writes one such file at each corner. It simulates the extracted core
@@ -516,9 +536,9 @@ model_agreement row above). The decision time hardly depends on the input size, 
 is the clock path and the SR latch, so a line fitted at 10 and 100 mV reads the 1 mV decision a few
 per cent early. The model carries no hysteresis, memory or kickback from one decision to the next.
 The drawn core has no memory to speak of either, as long as its input keeps to the timing window
-above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 4.8 ps of those
-after 1 mV at every corner, against decision times of 1.04 to 1.36 ns (memory_ps of the model
-bench, CI run of commit 6a5db25 with every leaf extracted).
+above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.6 ps of those
+after 1 mV at every corner, against decision times of 1.10 to 1.42 ns (memory_ps of the model
+bench, CI run of commit c7897a6 with every leaf extracted).
 
 A 10-bit SAR conversion of a slow ramp with the model at tt (``make sar-record``, an ideal DAC) gave
 a worst DNL of -0.20 LSB, a worst INL of +0.18 LSB and no missing codes. The record and its run are

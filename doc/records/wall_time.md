@@ -1,5 +1,7 @@
 # CI wall time
 
+In the clean-clone CI run of commit c7897a6 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 794 s on the machine of 8 cores, as printed by the command itself: 656 s for the macro's rows and 69 s for its three planted faults, with the drawn leaves' configuration (240 s of rows and 8 s for its two faults) and the top cell's (278 s for the warm wake of the whole extracted macro at four corners, 6 s for its fault, and about 20 s for its DRC, LVS, extraction and LEF) running beside them, and the rest for the build and the unit tests. The top cell's configuration adds four runs of 1 to 2 minutes each, and its build, the top cell with its LEF, adds a few seconds after the flow.
+
 In the clean-clone CI run of commit 6a5db25 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 587 s on the machine of 8 cores, as printed by the command itself: 467 s for the macro's rows and 63 s for its three planted faults, with the drawn leaves' configuration (128 s of rows and 7 s for its two faults) running beside them, and the rest for the build and the unit tests. That run was the first with all six leaves extracted in every bench of the macro; drawing the bias generator, the hold block and the clock gate added no time that stands out from the spread between runs, and their three benches in the drawn leaves' configuration take about 2 run-minutes at each corner.
 
 In the clean-clone CI run of commit 1e904d2 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 677 s on the machine of 8 cores, as printed by the command itself: 548 s for the macro's rows and 62 s for its three planted faults, with the drawn core's configuration (65 s of rows) running beside them, and the rest for the build and the unit tests. That run added the recovery and SAR benches (six runs each) and eleven edges to the model bench. Its function bench took 3.8 min for its longest run, against 9.6 min in the run of 33cc892 with the same deck, so the machine itself ran that day at about two and a half times its earlier speed, and the figure below for 33cc892 is the better guide to a slow day. The benches added here took 5.3 run-minutes in this run; at the speed of the run of 33cc892 that would be about 13 run-minutes, under 2 minutes of wall time with eight runs at once.
@@ -17,5 +19,6 @@ In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 
 | 7 | 33cc892 | the function bench's bursts cut to what each case needs (25.2 us in place of 28.6 us, 176 decisions in place of 244; in scratch runs of the three new decks on 6ac68d6 with local changes: at tt, cm 0.2 the same 25 pd and ready edges as the CI run of 6ac68d6 within 1 ps, and its 171 out edges outside the cut stretches within 7 ps); the wakeup bench sleeps 1.3 us after the cold release and 0.5 us after the first wake (the same wake-up times to 0.5 ps at ss_cold, cm 0.2, and the held bias before each sleep within 10 uV); the decision bench reads ten edges (1.2435 ns at ss_cold, -40 C, cm 0.2, as before) | 1406 s |
 | 8 | 1e904d2 | recovery bench and SAR bench added (rows recovery_errors, recovery_time, sar_errors), model bench with falling sizes; the equaliser and its release delay in the circuits | 677 s |
 | 9 | 6a5db25 | every leaf drawn and simulated extracted in the macro (bias generator, hold block and clock gate added); the drawn leaves' configuration gained three benches at four corners and one fault | 587 s |
+| 10 | c7897a6 | the top cell's own configuration (DRC, LVS, extraction, LEF, the whole-macro warm wake at four corners and one fault) beside the other two; wire loads between blocks from the top cell's extraction | 794 s |
 
 signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 33cc892 the macro's rows took about 8,900 run-seconds: the function bench 3346 (six runs), the offset bench 2164 (60 runs), the wakeup bench 842 (six runs), the current bench 802 (three runs, which start late by the row order and end last) and the decision bench 625 (twelve runs).
