@@ -104,8 +104,8 @@ the next small decision can come out wrong.
 
 The window comes from ``make input-window`` of 2026-12-25 10:55 UTC on commit cef720c (input timing
 window record), with every leaf extracted and the wire loads between blocks taken from the top
-cell's extraction; the local changes of that run were in documents only. Its bench (benches/window.sp)
-feeds 500 mV, then 1 mV of the other sign, then -500 and +1 mV, twice, each step starting the given
+cell's extraction; the local changes of that run were in documents only. Its bench
+(benches/window.sp) feeds 500 mV, then 1 mV of the other sign, then -500 and +1 mV, twice, each step starting the given
 delay after the falling edge with a 200 ps ramp through 2 kOhm a side, and judges all eight
 decisions from the flop. The delays swept were 0, 2, 4, 6, 8, 9, 10, 11, 12, 13 and 14 ns. The
 margin is the differential at the preamp's load nodes at the rising edge of the 1 mV decisions,
@@ -158,8 +158,8 @@ signed so that a right decision is positive, at its worst over the four.
      - 8.42 mV
 
 Every decision was right up to 9 ns at ff, 1.9 V, 85 C (10 ns at 0.2 V), up to 10 ns at tt and up
-to 11 ns at ss, 1.7 V, -40 C, at both common modes. The equaliser's opening was read in scratch copies of the window
-bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
+to 11 ns at ss, 1.7 V, -40 C, at both common modes. The equaliser's opening was read in scratch
+copies of the window bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
 
 With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
 every corner and both common modes. They are the project's own rows, beyond the specification's,
