@@ -1,5 +1,7 @@
 # Bias generator, drawn from the kit's device generators
 
+source [file join [file dirname [info script]] shapes.tcl]
+
 # Coordinates are in um. Each generated cell is measured for the centre of its gate, and the
 # cell is placed by that point.
 proc device {type w l {nf 1} {pads both}} {
@@ -49,15 +51,6 @@ proc via2 {x y} {
 proc via12 {x y} {
     via1 $x $y
     via2 $x $y
-}
-
-# poly contact brought up to metal1
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.185}] [expr {$x + 0.085}] [expr {$y + 0.185}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
 }
 
 # tap strip along y from x1 to x2 (kind n or p), contacted up to metal1
@@ -312,15 +305,6 @@ proc draw {} {
     pin pd_n metal3 2.0 [expr {$y_pd_n - 0.2}] 3.0 [expr {$y_pd_n + 0.2}]
 }
 
-load bias
-units internal
-drc off
-box values 0 0 0 0
-if {[catch {draw} message]} {
-    puts stderr "bias: $message"
-    quit -noprompt
-}
-
 source [file join [file dirname [info script]] save.tcl]
-save_with_prefix bias
-quit -noprompt
+drc off
+draw_and_save bias

@@ -1,5 +1,7 @@
 # Bias hold switch and its MIM capacitor, drawn from the kit's device generators
 
+source [file join [file dirname [info script]] shapes.tcl]
+
 # Coordinates are in um. The transistors are drawn without gate contacts and the capacitor
 # without a guard ring, so every generated cell has its origin at its centre.
 proc device {type params} {
@@ -58,32 +60,8 @@ proc plate_feed {x y cap_bot layer} {
     }
 }
 
-# poly contact brought up to metal1
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect li [expr {$x - 0.085}] [expr {$y - 0.185}] [expr {$x + 0.085}] [expr {$y + 0.185}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
-}
-
-# metal1 track in the channel between the rows
-proc track {y x1 x2} { rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}] }
-
 # vertical metal1 strip of width 0.23 centred on x
 proc strip {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
-
-# tap under a rail, contacted along its length
-proc tap {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    set cx1 [expr {$x1 + 0.125}]
-    set cx2 [expr {$x2 - 0.125}]
-    set cy1 [expr {$y1 + 0.125}]
-    set cy2 [expr {$y2 - 0.125}]
-    rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-    rect $contact $cx1 $cy1 $cx2 $cy2
-    rect mcon $cx1 $cy1 $cx2 $cy2
-}
 
 proc pin {index name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -145,8 +123,8 @@ proc draw {} {
     # rails, taps and the well
     rect m1 0 $vss_bot $x_right $vss_top
     rect m1 0 $vdd_bot $x_right $vdd_top
-    tap psd psc 0.2 [expr {$vss_bot + 0.09}] [expr {$x_right - 0.2}] [expr {$vss_top - 0.09}]
-    tap nsd nsc 0.2 [expr {$vdd_bot + 0.09}] [expr {$x_right - 0.2}] [expr {$vdd_top - 0.09}]
+    rail_tap psd psc 0.2 [expr {$vss_bot + 0.09}] [expr {$x_right - 0.2}] [expr {$vss_top - 0.09}]
+    rail_tap nsd nsc 0.2 [expr {$vdd_bot + 0.09}] [expr {$x_right - 0.2}] [expr {$vdd_top - 0.09}]
     rect nwell 0 [expr {$p_bot - 0.4}] $x_right [expr {$vdd_top + 0.2}]
 
     # inverter: sources to the rails, drains joined in metal2 and dropped onto the hold_n track
@@ -214,14 +192,5 @@ proc draw {} {
     label hold_n c metal1
 }
 
-load hold
-units internal
-box values 0 0 0 0
-if {[catch {draw} message]} {
-    puts stderr "hold: $message"
-    quit -noprompt
-}
-
 source [file join [file dirname [info script]] save.tcl]
-save_with_prefix hold
-quit -noprompt
+draw_and_save hold

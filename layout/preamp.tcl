@@ -469,14 +469,6 @@ pin tail metal2 -7.0 [expr {$yt + 1.0}] -6.0 [expr {$yt + 1.4}]
 pin load_p metal3 -2.2 [expr {$y2 - 1.0}] -1.8 [expr {$y2 + 1.0}]
 pin load_n metal3 1.8 [expr {$y2 - 1.0}] 2.2 [expr {$y2 + 1.0}]
 
-# Generated cells get the cell's prefix, since the other core cells save into the same folder.
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        cellname rename $cell preamp_$cell
-    }
-}
-cellname delete (UNNAMED)
-select top cell
-writeall force
-gds write preamp
+source [file join [file dirname [info script]] save.tcl]
+save_with_prefix preamp
 quit -noprompt

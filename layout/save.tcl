@@ -13,3 +13,17 @@ proc save_with_prefix {top} {
     writeall force {*}$cells
     gds write $top
 }
+
+# A script's closing: its draw procedure run in the top cell, then the cell saved and Magic left.
+# Magic returns 0 after a Tcl error, so on an error nothing is written and make finds no views.
+proc draw_and_save {top} {
+    load $top
+    units internal
+    box values 0 0 0 0
+    if {[catch {draw} message]} {
+        puts stderr "$top: $message"
+        quit -noprompt
+    }
+    save_with_prefix $top
+    quit -noprompt
+}

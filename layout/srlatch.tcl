@@ -1,5 +1,7 @@
 # Layout of the blocked NAND SR latch
 
+source [file join [file dirname [info script]] shapes.tcl]
+
 snap internal
 load srlatch
 
@@ -29,30 +31,6 @@ proc fet {name type w x y} {
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# Poly contact brought up to metal1
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.185}] [expr {$x + 0.085}] [expr {$y + 0.185}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.13}] [expr {$x + 0.145}] [expr {$y + 0.13}]
-}
-
-# Metal1 track in the channel between two x positions
-proc track {y x1 x2} { rect metal1 [expr {$x1 - 0.16}] [expr {$y - 0.13}] [expr {$x2 + 0.16}] [expr {$y + 0.13}] }
-
-# Tap under a rail, contacted along its length
-proc tap {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    set cx1 [expr {$x1 + 0.125}]
-    set cx2 [expr {$x2 - 0.125}]
-    set cy1 [expr {$y1 + 0.125}]
-    set cy2 [expr {$y2 - 0.125}]
-    rect locali [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
-    rect $contact $cx1 $cy1 $cx2 $cy2
-    rect viali $cx1 $cy1 $cx2 $cy2
 }
 
 proc label_on {name layer x1 y1 x2 y2} {
@@ -127,8 +105,8 @@ fet Mop2 $pfet 2 0.22 [expr {$p_bot + 1.0}]
 
 # well and taps
 rect nwell [expr {$x_left - 0.1}] [expr {$p_bot - 0.4}] [expr {$x_right + 0.1}] 7.1
-tap psd psc [expr {$x_left + 0.1}] -2.91 [expr {$x_right - 0.1}] -2.49
-tap nsd nsc [expr {$x_left + 0.1}] 6.39 [expr {$x_right - 0.1}] 6.81
+rail_tap psd psc [expr {$x_left + 0.1}] -2.91 [expr {$x_right - 0.1}] -2.49
+rail_tap nsd nsc [expr {$x_left + 0.1}] 6.39 [expr {$x_right - 0.1}] 6.81
 rect metal1 $x_left $vss_bot $x_right $vss_top
 rect metal1 $x_left $vdd_bot $x_right $vdd_top
 
@@ -240,10 +218,6 @@ pin 7 out metal2 -0.13 1.0 0.13 2.0
 label_on q metal1 -0.5 [expr {$t5 - 0.13}] 0.5 [expr {$t5 + 0.13}]
 label_on q_b metal1 -0.5 [expr {$t6 - 0.13}] 0.5 [expr {$t6 + 0.13}]
 
-# Generated cells are named by a sequence shared with the other cells in build/layout.
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} { cellname rename $cell srlatch_$cell }
-}
-writeall force
-gds write srlatch
+source [file join [file dirname [info script]] save.tcl]
+save_with_prefix srlatch
 quit -noprompt

@@ -426,14 +426,5 @@ proc draw {} {
     pin release metal2 -1.0 [expr {$y_release - 0.13}] -0.6 [expr {$y_release + 0.13}]
 }
 
-load strongarm
-units internal
-box values 0 0 0 0
-if {[catch {draw} message]} {
-    puts stderr "strongarm: $message"
-    quit -noprompt
-}
-
 source [file join [file dirname [info script]] save.tcl]
-save_with_prefix strongarm
-quit -noprompt
+draw_and_save strongarm

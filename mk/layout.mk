@@ -10,7 +10,7 @@ layout: $(LAYOUT_CELLS:%=layout-%) build/lvs/core.spice
 $(foreach cell,$(LAYOUT_CELLS),$(eval layout-$(cell): build/layout/$(cell).gds))
 
 # Magic returns 0 after a Tcl error, so the rule checks that both views were written anew.
-build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/save.tcl mk/layout.mk
+build/layout/%.gds build/layout/%.mag: layout/%.tcl layout/save.tcl layout/shapes.tcl mk/layout.mk
 	mkdir -p build/layout
 	rm -f build/layout/$*.gds build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
