@@ -103,7 +103,7 @@ Run: `signoff run signoff/macro.toml` of 2026-12-25 11:08 UTC on commit c7897a6,
 
 ## Area
 
-The top cell places the six drawn leaves and the sequencer's routed block (68.9 um by 114.2 um, picture in the [layout notes](doc/layout.md)). `make` writes its GDS and its LEF to `build/layout/` (`comparator.gds`, `comparator.lef`). The LEF is of class BLOCK, and its obstructions cover the whole cell on metal1 to metal4 and metal5 over the hold capacitor, so a power grid above keeps off the held node. Its area comes from its own sign-off (`signoff/macro.toml`), and the areas of the leaves are in the datasheet.
+The top cell places the six drawn leaves and the sequencer's routed block (68.9 um by 114.2 um in the LEF check of the sign-off run below, picture in the [layout notes](doc/layout.md)). `make` writes its GDS and its LEF to `build/layout/` (`comparator.gds`, `comparator.lef`). The LEF is of class BLOCK, and its obstructions cover the whole cell on metal1 to metal4 and metal5 over the hold capacitor, so a power grid above keeps off the held node. Its area comes from its own sign-off (`signoff/macro.toml`), and the areas of the leaves are in the datasheet.
 
 <!-- layout macro: start -->
 Run: `signoff run signoff/macro.toml` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
