@@ -85,8 +85,15 @@ The ADC takes out at the falling edge and then moves its DAC, so the input chang
 from the falling edge on, and is decided at the next rising edge. Between the two, the preamplifier
 must forget the last input, which in a SAR is often a large residue of the other sign (249 mV, then
 1 mV). Its inner nodes are therefore shorted by an equaliser from the moment the StrongARM has
-decided until about 10 ns after the falling edge, and every input is amplified from zero difference
-after that. The input's step must be made while the equaliser is still closed. An input that stays
+decided until about 10 ns after the falling edge, and an input that follows a decision is amplified
+from zero difference after that. Before the first decision of a wake there has been no decision,
+so the equaliser stays open while the macro sleeps and waits for ready, and the preamplifier
+saturates on whatever input it sees then. The first decision after a wake can therefore come out
+wrong when the input sat at the other sign before ready rose. With 20 mV of the other sign held
+until the falling edge that raises ready, then 1 or 2 mV, four of the five first decisions of the
+top cell's wake_overdrive bench were wrong at ss, 1.7 V, -40 C (``signoff sim`` of the row on commit
+e1f5ed5 with the bench as local changes). The input's step must be made while the equaliser is
+still closed. An input that stays
 at its old value after the equaliser has opened drives the preamplifier back towards saturation, and
 the next small decision can come out wrong.
 
@@ -187,7 +194,8 @@ and these figures are from the CI run of commit c7897a6 with every leaf extracte
      - 0
      - 0
 
-The model carries no memory of the last input, which is right only inside this window.
+The model carries no memory of the last input, which is right only inside this window and not for
+the first decision after a wake.
 
 States
 ------
@@ -535,8 +543,9 @@ and compares it with the core's worst 1 mV decision, after 1 mV or after a large
 model_agreement row above). The decision time hardly depends on the input size, because most of it
 is the clock path and the SR latch, so a line fitted at 10 and 100 mV reads the 1 mV decision a few
 per cent early. The model carries no hysteresis, memory or kickback from one decision to the next.
-The drawn core has no memory to speak of either, as long as its input keeps to the timing window
-above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.6 ps of those
+Between decisions of a run the drawn core's memory is small as long as its input keeps to the
+timing window above, but the first decision after a wake remembers the input held before ready
+(input timing window). In a run its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.6 ps of those
 after 1 mV at every corner, against decision times of 1.10 to 1.42 ns (memory_ps of the model
 bench, CI run of commit c7897a6 with every leaf extracted).
 

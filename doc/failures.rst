@@ -311,6 +311,16 @@ Co-simulation benches at trtol 7 flipped a decision
    138 ps against a trtol-1 run. The three benches keep trtol 1; the CI time came from KLU, shorter
    current windows, and earlier measurement in the decision, model and offset benches instead.
 
+Whole-macro bench at trtol 7 decided 1 mV at random
+   The bench that wakes the extracted top cell with a large input held before ready was first
+   written like the macro_wake bench, with the sequencer as kit cells and so no XSPICE device,
+   which leaves ngspice's trtol at 7. Through a decision its time step then grew to about 150 ps,
+   and at ss, -40 C and 0.2 V the macro decided a steady +1 mV input 0 in nine of thirteen cycles
+   and -1 mV 1 in seven of nine, with the preamp's outputs 8.2 mV apart the right way before every
+   edge (a scratch copy of the deck cut to 3 us). The same deck at trtol 1 decided all of them
+   right. The bench sets trtol 1, and it stops the clock through each sleep, which saves about as
+   much as trtol 1 costs.
+
 ORFS flow broken by a parallel build
    With the build's three parts made side by side (`make -j3 build`), the flow's own make took the
    jobserver of the make above it and stopped with no rule for its floorplan's .sdc. flow/run.sh

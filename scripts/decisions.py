@@ -219,6 +219,13 @@ def report(bench, waves):
         lines = [("wake_errors", sum(value is None for value in times))]
         lines += [(f"wake{number}_ns", value * 1e9) for number, value in enumerate(times, 1) if value is not None]
         return lines + ([("wakeup_ns", max(times) * 1e9)] if None not in times else [])
+    if bench == "wake_overdrive":
+        wave = waves[bench]
+        vdd = _vdd(wave)
+        check_overdrive(wave, vdd)
+        times = wake_times(wave, vdd)
+        lines = [("wake_errors", sum(value is None for value in times))]
+        return lines + [(f"wake{number}_ns", value * 1e9) for number, value in enumerate(times, 1) if value is not None]
     if bench == "coldstart":
         times = {start: wake_times(waves[f"coldstart_{start}"], _vdd(waves[f"coldstart_{start}"])) for start in ("hi", "lo")}
         if any(len(found) != 1 for found in times.values()):
@@ -239,6 +246,32 @@ def report(bench, waves):
     raise BadInput(f"unknown bench {bench}")
 
 
+def check_overdrive(wave, vdd):
+    """Each release must be followed by ready, and from the release up to the falling edge at which
+    ready rises the input must sit at the other sign to the first decision's, at least OVERDRIVE
+    times as large."""
+    time = vector(wave, "time")
+    vin = vector(wave, "vin")
+    releases = crossings(time, vector(wave, "pd"), vdd / 2, False)
+    readies = crossings(time, vector(wave, "ready"), vdd / 2, True)
+    falls = crossings(time, vector(wave, "clk"), vdd / 2, False)
+    rises = crossings(time, vector(wave, "clk"), vdd / 2, True)
+    if not len(releases):
+        raise BadInput("pd is never released")
+    for number, release in enumerate(releases, 1):
+        ups = readies[readies > release]
+        if not len(ups):
+            raise BadInput(f"wake {number}: ready never rises")
+        edge = falls[(falls < ups[0]) & (falls > ups[0] - READY_DELAY)]
+        after = rises[rises > ups[0]]
+        if not len(edge) or not len(after):
+            raise BadInput(f"wake {number}: ready rises {ups[0] * 1e9:.3f} ns, not just after a falling edge")
+        held = vin[(time >= release) & (time <= edge[-1] - INPUT_EDGE)]
+        first = sample(time, vin, after[0])
+        if not len(held) or numpy.any(held * first >= 0) or numpy.any(numpy.abs(held) < OVERDRIVE * abs(first)):
+            raise BadInput(f"wake {number}: the input does not hold a large input of the other sign until the falling edge that raises ready")
+
+
 def sleep_droop(wave, vdd):
     """Length of the timed sleep (entry to release) and the held node's fall over it, counted from
     DROOP_START after entry, so that the step at isolation is left out."""
@@ -255,14 +288,18 @@ def sleep_droop(wave, vdd):
 
 
 DROOP_START = 200e-9
+READY_DELAY = 5e-9   # a falling edge of clk to ready, at most
+INPUT_EDGE = 0.5e-9  # the input's own edge at the falling edge of clk
+OVERDRIVE = 5        # the input before ready against the first decision's, at least
 HELD = "xdut.xcore.vbp_held"
-FILES = {"function": ["function"], "wakeup": ["wakeup"], "macro_wake": ["macro_wake"], "coldstart": ["coldstart_hi", "coldstart_lo"],
+FILES = {"function": ["function"], "wakeup": ["wakeup"], "macro_wake": ["macro_wake"],
+         "wake_overdrive": ["wake_overdrive"], "coldstart": ["coldstart_hi", "coldstart_lo"],
          "holdtime": ["holdtime"]}
 
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: decisions.py function|wakeup|macro_wake|coldstart|holdtime [FOLDER]", file=sys.stderr)
+        print("usage: decisions.py function|wakeup|macro_wake|wake_overdrive|coldstart|holdtime [FOLDER]", file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:

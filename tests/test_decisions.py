@@ -160,6 +160,50 @@ class WakeUp(unittest.TestCase):
         self.assertAlmostEqual(figures["cold_hi_us"], (21 * 50 + 4 - 126) * 1e-3, delta=0.001)
 
 
+class Overdrive(unittest.TestCase):
+    """A wake whose input sits at 100 mV of the other sign from entry to the falling edge that raises ready."""
+
+    ENTRY, RELEASE, READY = 10 * PERIOD + 30e-9, 15 * PERIOD + 26e-9, 16 * PERIOD + 25.3e-9
+    EDGE = 16 * PERIOD + 25e-9
+
+    def macro(self, before=-0.1, until=EDGE):
+        macro = Macro()
+        macro.sleep(self.ENTRY, self.RELEASE, self.READY)
+        macro.vin[(macro.time >= self.ENTRY) & (macro.time < until)] = before
+        return macro
+
+    def test_right_first_decision(self):
+        figures = dict(decisions.report("wake_overdrive", {"wake_overdrive": self.macro().vectors()}))
+        self.assertEqual(figures["wake_errors"], 0)
+        self.assertAlmostEqual(figures["wake1_ns"], 17 * 50 + 4 - (15 * 50 + 26), delta=0.2)
+
+    def test_wrong_first_decision_is_counted(self):
+        macro = self.macro()
+        edge = 17 * PERIOD
+        macro.out[(macro.time >= edge) & (macro.time < edge + PERIOD)] = VDD - macro.out[int((edge + 30e-9) / STEP)]
+        figures = dict(decisions.report("wake_overdrive", {"wake_overdrive": macro.vectors()}))
+        self.assertEqual(figures["wake_errors"], 1)
+        self.assertNotIn("wake1_ns", figures)
+
+    def test_input_of_the_same_sign_fails(self):
+        with self.assertRaises(decisions.BadInput):
+            decisions.report("wake_overdrive", {"wake_overdrive": self.macro(before=0.1).vectors()})
+
+    def test_input_moving_a_cycle_late_fails(self):
+        with self.assertRaises(decisions.BadInput):
+            decisions.report("wake_overdrive", {"wake_overdrive": self.macro(until=self.EDGE + PERIOD).vectors()})
+
+    def test_input_moving_before_the_ready_edge_fails(self):
+        with self.assertRaises(decisions.BadInput):
+            decisions.report("wake_overdrive", {"wake_overdrive": self.macro(until=self.EDGE - PERIOD).vectors()})
+
+    def test_ready_that_never_rises_fails(self):
+        vectors = self.macro().vectors()
+        vectors["ready"] = numpy.where(vectors["time"] >= self.ENTRY, 0.0, vectors["ready"])
+        with self.assertRaises(decisions.BadInput):
+            decisions.report("wake_overdrive", {"wake_overdrive": vectors})
+
+
 class HoldTime(unittest.TestCase):
     def macro(self):
         """A timed sleep from 10.6 to 29.52 periods, the held node falling 1 mV a period after isolation."""
