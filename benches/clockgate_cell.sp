@@ -32,7 +32,7 @@ Xgate vdd_gate vss clk pd latch_en seq_ready seq_bias_pd seq_amp_pd seq_hold
 * Its inputs sit at 1.1 V, inside the 0.84 to 1.28 V that the drawn preamp's followers give over the
 * corners. The delay moved by under 1 ps between 0.85 and 1.3 V at ss_cold.
 Varm_in arm_in 0 {arm_cm}
-Xarm vdd_latch vss clk_latch arm_in arm_in arm_p arm_n eq strongarm
+Xarm vdd_latch vss clk_latch arm_in arm_in arm_p arm_n eq ready strongarm
 Cw_latch clk_latch vss 10f
 
 * sequencer clock: ten flops holding zero, as many as the sequencer has, and 10 fF of wire to it
@@ -53,7 +53,7 @@ Xready_load ready vss vss vdd_load vdd_load ready_b sky130_fd_sc_hd__inv_1
 Xbias_load bias_pd vss vss vdd_load vdd_load bias_pd_b sky130_fd_sc_hd__inv_1
 Xamp_load amp_pd vss vss vdd_load vdd_load amp_pd_b sky130_fd_sc_hd__inv_1
 Xhold_load hold vss vss vdd_load vdd_load hold_b sky130_fd_sc_hd__inv_1
-Cw_ready ready vss 11f
+Cw_ready ready vss 15f
 
 .control
 save clk clk_latch clk_seq vdd_gate

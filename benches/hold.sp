@@ -13,7 +13,7 @@ Xhold sup 0 vbp_gen vbp_held hold hold
 Xsrc zero cm inp inn input_source
 Vzero zero 0 0
 Xpre sup 0 inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm sup 0 0 amp_p amp_n arm_p arm_n eq strongarm
+Xarm sup 0 0 amp_p amp_n arm_p arm_n eq sup strongarm
 Cw_held vbp_held 0 3f
 Cw_amp_p amp_p 0 2f
 Cw_amp_n amp_n 0 2f

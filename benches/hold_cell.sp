@@ -32,7 +32,7 @@ Vcm cm 0 {cm}
 Vin vin 0 0
 Xsrc vin cm inp inn input_source
 Xpre sup 0 inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm sup 0 0 amp_p amp_n arm_p arm_n eq strongarm
+Xarm sup 0 0 amp_p amp_n arm_p arm_n eq sup strongarm
 Cw_amp_p amp_p 0 2f
 Cw_amp_n amp_n 0 2f
 

@@ -38,7 +38,7 @@ Rn sn inn 2k noisy=0
 Xbias vdd_bias vss bias_pd vbp_gen bias
 Xhold vdd_bias vss vbp_gen vbp_held hold hold
 Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq strongarm
+Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq vdd_latch strongarm
 Cw_amp_p amp_p vss 2f
 Cw_amp_n amp_n vss 2f
 
@@ -49,7 +49,7 @@ Ecopy_cm copy_cm 0 value={(v(amp_p)+v(amp_n))/2}
 Vcopy_in copy_in 0 dc 0 ac 1
 Ecopy_p copy_inp copy_cm copy_in 0 0.5
 Ecopy_n copy_inn copy_cm copy_in 0 -0.5
-Xcopy vdd_copy vss copy_clk copy_inp copy_inn vdd_copy vdd_copy copy_eq strongarm
+Xcopy vdd_copy vss copy_clk copy_inp copy_inn vdd_copy vdd_copy copy_eq vdd_copy strongarm
 
 .control
 op

@@ -28,7 +28,7 @@ Xsrc vin cm inp inn input_source
 Xbias vdd_bias vss bias_pd vbp_gen bias
 Xhold vdd_bias vss vbp_gen vbp_held hold hold
 Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq strongarm
+Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq vdd_latch strongarm
 Cw_amp_p amp_p vss 2f
 Cw_amp_n amp_n vss 2f
 

@@ -23,7 +23,7 @@ Xsrc vin cm inp inn input_source
 * device under test, loaded by the StrongARM in precharge
 Xbias vdd_bias vss vbp_held bench_bias
 Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq strongarm
+Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq vdd_latch strongarm
 Cw_amp_p amp_p vss 2f
 Cw_amp_n amp_n vss 2f
 

@@ -31,7 +31,7 @@ Cw_amp_p amp_p 0 2f
 Cw_amp_n amp_n 0 2f
 
 * StrongARM, SR latch and the ADC's flop, clocked on the falling edge
-Xarm vdd_latch 0 clk amp_p amp_n arm_p arm_n eq strongarm
+Xarm vdd_latch 0 clk amp_p amp_n arm_p arm_n eq ready strongarm
 Xsr vdd_latch 0 arm_p arm_n pd ready out srlatch
 Xcapture vflop 0 clk_b out qout capture
 .ic v(xsr.q)=0 v(xsr.q_b)={vdd}

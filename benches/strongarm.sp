@@ -32,7 +32,7 @@ Xin vin cm inp inn input_source
 * bench bias, preamp, StrongARM, SR latch and the ADC's flop, as in the core
 Xbias vdd_bias vss vbp_held bench_bias
 Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq strongarm
+Xarm vdd_latch vss clk amp_p amp_n arm_p arm_n eq ready strongarm
 Xsr vdd_latch vss arm_p arm_n pd ready out srlatch
 Xcapture vflop vss clk_b out qout capture
 

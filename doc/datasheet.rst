@@ -85,15 +85,11 @@ The ADC takes out at the falling edge and then moves its DAC, so the input chang
 from the falling edge on, and is decided at the next rising edge. Between the two, the preamplifier
 must forget the last input, which in a SAR is often a large residue of the other sign (249 mV, then
 1 mV). Its inner nodes are therefore shorted by an equaliser from the moment the StrongARM has
-decided until about 10 ns after the falling edge, and an input that follows a decision is amplified
-from zero difference after that. Before the first decision of a wake there has been no decision,
-so the equaliser stays open while the macro sleeps and waits for ready, and the preamplifier
-saturates on whatever input it sees then. The first decision after a wake can therefore come out
-wrong when the input sat at the other sign before ready rose. With 20 mV of the other sign held
-until the falling edge that raises ready, then 1 or 2 mV, four of the five first decisions of the
-top cell's wake_overdrive bench were wrong at ss, 1.7 V, -40 C (``signoff sim`` of the row on commit
-e1f5ed5 with the bench as local changes). The input's step must be made while the equaliser is
-still closed. An input that stays
+decided until about 10 ns after the falling edge, and every input is amplified from zero difference
+after that. The equaliser is also closed whenever ready is low, in sleep and through every wake,
+and it opens about 10 ns after the falling edge that raises ready. So the first decision after a
+wake starts from zero difference too, whatever the input was while the macro slept or waited for
+ready. The input's step must be made while the equaliser is still closed. An input that stays
 at its old value after the equaliser has opened drives the preamplifier back towards saturation, and
 the next small decision can come out wrong.
 
@@ -194,8 +190,7 @@ and these figures are from the CI run of commit c7897a6 with every leaf extracte
      - 0
      - 0
 
-The model carries no memory of the last input, which is right only inside this window and not for
-the first decision after a wake.
+The model carries no memory of the last input, which is right only inside this window.
 
 States
 ------
@@ -208,26 +203,31 @@ States
      - Hold switch
      - Generator
      - Preamplifier
+     - Equaliser
    * - reset, or asleep (pd high)
      - low
      - open
      - off
      - off
+     - closed
    * - warm wake, until N_REC rising edges after ready
      - high from the first falling edge
      - open, the preamplifier runs on the held bias
      - restarting
      - on
+     - closed until about 10 ns after the falling edge that raises ready, then as in run
    * - cold wake, until N_COLD = 12 rising edges
      - low
      - closed
      - starting, charging the hold capacitor
      - on for the last four cycles
+     - closed until about 10 ns after the falling edge that raises ready
    * - run
      - high
      - closed
      - on
      - on
+     - closed from each decision until about 10 ns after the next falling edge
 
 Electrical characteristics
 --------------------------
@@ -363,7 +363,9 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c
 
 The top cell's own rows simulate the whole macro extracted from its top cell, sequencer included as
 transistors and every wire between the blocks drawn: a warm wake after 5 us of power-down with 2 mV
-of the other sign at entry, at 85 C at each corner.
+of the other sign at entry, at 85 C at each corner, and the first decisions of two cold and three
+warm wakes with 20 or 100 mV of the other sign held until the falling edge that raises ready, then
+1 or 2 mV, at tt, ss, -40 C and ff, 85 C and both common modes (wake_overdrive_errors).
 
 .. results macro: start
 
@@ -543,9 +545,8 @@ and compares it with the core's worst 1 mV decision, after 1 mV or after a large
 model_agreement row above). The decision time hardly depends on the input size, because most of it
 is the clock path and the SR latch, so a line fitted at 10 and 100 mV reads the 1 mV decision a few
 per cent early. The model carries no hysteresis, memory or kickback from one decision to the next.
-Between decisions of a run the drawn core's memory is small as long as its input keeps to the
-timing window above, but the first decision after a wake remembers the input held before ready
-(input timing window). In a run its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.6 ps of those
+The drawn core has no memory to speak of either, as long as its input keeps to the timing window
+above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.6 ps of those
 after 1 mV at every corner, against decision times of 1.10 to 1.42 ns (memory_ps of the model
 bench, CI run of commit c7897a6 with every leaf extracted).
 

@@ -299,19 +299,16 @@ from the window bench written for the datasheet's input timing.
      - An input at the trip point leaves the StrongARM undecided for longer than usual, so the
        equaliser does not close in that cycle and the next input starts from what the preamp holds.
      - none
-     - None needed. The equaliser only closes on a decision and the precharge clears the
-       StrongARM regardless. In every recovery run on e186f08, schematic and drawn, the StrongARM
+     - None needed. While ready is high the equaliser only closes on a decision, and the
+       precharge clears the StrongARM regardless. In every recovery run on e186f08, schematic and drawn, the StrongARM
        resolved 0 V and 50 uV within 0.7 to 1 ns, and the 1 mV decision after each was right.
      - recovery bench (0 V and 50 uV after 100 mV, each followed by 1 mV of both signs)
    * - 26
-     - In sleep and on the first edge after a wake the preamp settles from amp_pd, not from an
-       equalised state. An equaliser driven by the outputs' or-function would stay closed through
-       sleep and short the first decision after a wake.
-     - none
-     - The drive is a NAND of the outputs, so the precharged StrongARM keeps eq low in sleep (under
-       6 uV in a scratch run at four corners on 5cb205a). pd during an evaluation lets eq fall 9 to
-       12 ns later in the same runs, while the preamp is off.
-     - function bench (pd at several points of a cycle), wakeup row, both with the equaliser
+     - With ready low the equaliser stayed open, and the first decision after a wake followed the
+       input held before ready (100 mV, then 1 mV of the other sign: wrong at tt).
+     - breaks function
+     - ready low holds the equaliser closed.
+     - wake_overdrive_errors row (top cell)
    * - 27
      - The equaliser's channel charge and its mismatch leave a residue at load_p and load_n when it
        opens, and the step couples back to the inputs through the pair's Cgd into 2 kOhm.
@@ -440,8 +437,9 @@ core's estimates (wire loads record, ``make wire-loads`` on 015d1d2).
      - margin
      - eq runs up the StrongARM's axis on metal4 and enters with stubs of equal length: 0.273 and
        0.280 fF in the top cell's extraction.
-     - no bench: the couplings are read from the top cell's extraction. The whole-macro rows
-       (macro_wake_errors, macro_wakeup) run on that extraction with 2 mV inputs only.
+     - no bench measures the offset: the couplings are read from the top cell's extraction. The
+       whole-macro rows run on that extraction, macro_wake_errors and macro_wakeup with 2 mV, and
+       wake_overdrive_errors with first decisions of 1 and 2 mV.
 
 Departures from the plan
 ------------------------
@@ -467,7 +465,8 @@ runs of the same bench while designing.
 * The bias block reaches the vbp_gen pull-up through three inverters rather than two, because a PMOS
   pull-up needs an active-low gate.
 * The equaliser opens about 10 ns after the StrongARM's precharge rather than at it (finding 28),
-  and its drive, the NAND and the release delay, sits in the StrongARM's cell, where its inputs are.
+  and it is also held closed while ready is low (finding 26). Its drive, the NAND, the ready gate
+  and the release delay, sits in the StrongARM's cell, where its inputs are.
 * The SAR bench runs three conversions rather than two: 1 mV from the 255/256 and 767/768
   transitions, where 249 mV is followed by 1 mV of the other sign, and 1.2 mV below the 511/512
   transition.

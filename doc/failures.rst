@@ -76,6 +76,29 @@ Equaliser opened before the DAC had moved
    now keeps the equaliser closed about 10 ns past the precharge, so the input may move during that
    time.
 
+First decision after a wake followed the input held before ready
+   The equaliser closed only on a decision, so before the first decision of a wake it was open: in
+   sleep, through the 49 ns from a warm release to ready, and through a cold wake. The preamp then
+   saturated on whatever the ADC left at its input while it waited, and had only the 25 ns from
+   the falling edge that raises ready to recover. With 20 or 100 mV of the other sign held until
+   that edge and then 1 or 2 mV, 18 of the 60 first decisions of the extracted top cell were wrong:
+   4 of 5 in every run at ss, -40 C, and 2 of 5 at tt with 100 mV at 0.6 V (``signoff sim`` of the
+   wake_overdrive row on e1f5ed5 with the bench as local changes), while the decisions that
+   followed were right. No bench had held a large input before ready: the wakeup bench steps its
+   input at entry, and the recovery and SAR benches keep the sequencer in its run state. ready now
+   also holds the release node of the StrongARM's drive high, so the equaliser is closed whenever
+   ready is low and opens about 10 ns after the falling edge that raises ready, as after any
+   decision. The same row then decided all 60 right (on 3cd50a1 with the repair as local changes).
+
+Release delay's reading inverter off in sleep
+   With release held high through sleep, the release delay's reading inverter sits with its output
+   low, and its standard-threshold 0.84/0.15 pfet leaked 32 nA at ff, 1.9 V, 85 C against 0.3 nA
+   before (scratch runs of the StrongARM schematic alone from ideal sources). The pfet is hvt
+   again and its nfet back at minimum width, which keeps the trip point up at ss, -40 C. From an
+   ideal clock edge the equaliser now opens 9.2 ns (ff, 85 C) to 11.4 ns (ss, -40 C) later on the
+   schematic, against 8.9 to 9.8 ns before, so the stretch at ss, -40 C is back at 1.24 (Release
+   delay stretched at ss, -40 C below).
+
 Latches
 -------
 

@@ -286,20 +286,28 @@ proc draw {} {
     rect m3 [expr {$x - 0.2}] [expr {$y_top - 0.2}] [expr {$x_pre + 0.2}] [expr {$y_top + 0.2}]
     rect m3 [expr {$x_pre - 0.2}] [expr {$pre_y + 3.1}] [expr {$x_pre + 0.2}] [expr {$y_top + 0.2}]
 
-    # ready, down the column and along the lower edge into the SR latch's centre track
+    # ready, down the column and along the lower edge into the SR latch's centre track, then on
+    # up the right side and in under the StrongARM's far end to its ready gate
     set x [dict get $column ready]
     set y [dict get $channel ready]
     set x_sr [expr {$axis - 1.0}]
     set y_sr [expr {$sr_y + 0.98}]
+    set x_side [expr {$axis + 10.0}]
+    set x_arm [expr {$axis + 4.0}]
+    set y_arm [expr {$arm_y - 24.45}]
     hwire m3 45.94 $stub(ready) $x
     via2 $x 45.94
     vwire m2 $x 45.94 $y
     via2 $x $y
-    hwire m3 $y $x $x_sr
+    hwire m3 $y $x $x_side
     via2 $x_sr $y
     vwire m2 $x_sr 0.7 $y_sr
     rect via1 [expr {$x_sr - 0.13}] [expr {$y_sr - 0.13}] [expr {$x_sr + 0.13}] [expr {$y_sr + 0.13}]
     edge_pin 9 ready $x_sr $y output
+    vwire m3 $x_side $y $y_arm 0.3
+    hwire m3 $y_arm $x_arm $x_side
+    via2 $x_arm $y_arm
+    vwire m2 $x_arm $y_arm [expr {$arm_y - 24.2}]
 
     # out, straight down from the SR latch's output strap
     edge_pin 8 out $axis [expr {$sr_y - 0.3}] output

@@ -126,6 +126,7 @@ proc draw {} {
     set y_gate 21.9
     set y_prow 22.3
     set y_release 22.8
+    set y_release_low 21.45
     set y_tap 23.78
     set y_edge 24.2
     set ring_x 4.05
@@ -142,7 +143,6 @@ proc draw {} {
     set eq_n [device sky130_fd_pr__nfet_01v8 0.42 0.15 none]
     set long [device sky130_fd_pr__nfet_01v8 0.42 7.8 none]
     set cap [device sky130_fd_pr__nfet_01v8 2.5 2.5 top]
-    set wide_n [device sky130_fd_pr__nfet_01v8 0.84 0.15 none]
     set std_p [device sky130_fd_pr__pfet_01v8 0.84 0.15 none]
     set hvt_p [device sky130_fd_pr__pfet_01v8_hvt 0.84 0.15 none]
     set pull_p [device sky130_fd_pr__pfet_01v8_hvt 1 0.15 none]
@@ -180,20 +180,25 @@ proc draw {} {
 
     # Release delay above the p-tap rail, away from outp and outn: the long nfet across the whole
     # width, then the capacitor and a row of inverters whose drains face the next stage's gate.
+    # The ready gate's pair stands past the end of the row, where its nfet meets the long nfet's
+    # source.
     set x_cap -2.2
     set x_di 0.25
     set x_rs 1.25
     set x_rb 2.25
     set x_eq 3.25
+    set x_ready 4.25
     place XMrs1 $long 0 $y_long
     place XMrc $cap $x_cap [expr {$y_nrow + 1.25}]
     place XMdi1 $eq_n $x_di [expr {$y_nrow + 0.21}]
-    place XMrb1 $wide_n $x_rb [expr {$y_nrow + 0.42}]
+    place XMrb1 $eq_n $x_rb [expr {$y_nrow + 0.21}]
     place XMeq1 $eq_n $x_eq [expr {$y_nrow + 0.21}]
+    place XMrs3 $eq_n $x_ready [expr {$y_nrow + 0.21}]
     place XMdi2 $std_p $x_di [expr {$y_prow + 0.42}]
     place XMrs2 $pull_p $x_rs [expr {$y_prow + 0.5}]
-    place XMrb2 $std_p $x_rb [expr {$y_prow + 0.42}]
+    place XMrb2 $hvt_p $x_rb [expr {$y_prow + 0.42}]
     place XMeq2 $hvt_p $x_eq [expr {$y_prow + 0.42}]
+    place XMrs4 $eq_p $x_ready [expr {$y_prow + 0.21}]
 
     # guard rings; their inner edges stay on local interconnect so that metal1 can cross
     ring -$ring_x 0 $ring_x $ring_n psd psc psub {b l r}
@@ -311,7 +316,7 @@ proc draw {} {
     rect li -3.855 [expr {$y_rail - 0.085}] 3.855 [expr {$y_rail + 0.085}]
     rect psc -3.775 [expr {$y_rail - 0.085}] 3.775 [expr {$y_rail + 0.085}]
     rect mcon -3.775 [expr {$y_rail - 0.085}] 3.775 [expr {$y_rail + 0.085}]
-    rect m1 -4.165 [expr {$y_rail - 0.25}] 4.165 [expr {$y_rail + 0.25}]
+    rect m1 -4.165 [expr {$y_rail - 0.25}] [expr {$x_ready + 0.45}] [expr {$y_rail + 0.25}]
     foreach s {-1 1} {
         via1 [expr {$s * $ring_x}] 11.5
         rect m2 [expr {$s * ($ring_x - 0.13)}] 11.34 [expr {$s * ($ring_x + 0.13)}] [expr {$y_rail + 0.16}]
@@ -347,8 +352,9 @@ proc draw {} {
     via1 -1.1 $y_outp_eq h v
     via1 1.1 $y_outn_eq h v
 
-    # long nfet: vss at its right end, release up its left end to the capacitor's gate
-    rect m1 3.93 [expr {$y_rail + 0.08}] 4.16 $y_long
+    # Long nfet: its source up its right end to the ready gate's nfet, release up its left end to
+    # the capacitor's gate
+    rect m1 3.915 [expr {$y_long - 0.21}] 4.16 [expr {$y_nrow + 0.1}]
     set y_cap_gate [expr {$y_nrow + 2.775}]; # the generator's gate contact over the capacitor
     rect m1 -4.16 [expr {$y_long - 0.21}] -3.93 [expr {$y_cap_gate + 0.14}]
     rect m1 -4.16 [expr {$y_cap_gate - 0.12}] -3.0 [expr {$y_cap_gate + 0.14}]
@@ -366,26 +372,30 @@ proc draw {} {
     foreach x [list $x_di $x_rb $x_eq] {
         rect m1 [expr {$x - 0.335}] [expr {$y_rail + 0.08}] [expr {$x - 0.105}] [expr {$y_nrow + 0.1}]
     }
+    rect m1 [expr {$x_ready + 0.105}] [expr {$y_rail + 0.08}] [expr {$x_ready + 0.335}] [expr {$y_nrow + 0.1}]
 
     # n-well and n-tap rail of the pfet row, fed with vdd on metal2 from the n-well ring
-    # The feed rises at x = 3.4 past the NAND and only then turns in, to keep it away from outn,
-    # and its mirror image at x = -3.4 gives outp the same coupling to vdd.
-    rect nwell -0.3 [expr {$y_prow - 0.22}] 3.95 [expr {$y_tap + 0.39}]
-    rect nsd 0.3 [expr {$y_tap - 0.21}] 3.77 [expr {$y_tap + 0.21}]
-    rect li 0.345 [expr {$y_tap - 0.085}] 3.725 [expr {$y_tap + 0.085}]
-    rect nsc 0.425 [expr {$y_tap - 0.085}] 3.645 [expr {$y_tap + 0.085}]
-    rect mcon 0.425 [expr {$y_tap - 0.085}] 3.645 [expr {$y_tap + 0.085}]
-    rect m1 -0.12 [expr {$y_tap - 0.25}] 3.77 [expr {$y_tap + 0.25}]
+    # The feed rises at x = 3.4 past the NAND and only then turns out past the row's end, to keep
+    # it away from outn and from the row's own metal2, and its mirror image at x = -3.4 gives outp
+    # the same coupling to vdd.
+    set x_feed [expr {$x_ready + 0.85}]
+    rect nwell -0.3 [expr {$y_prow - 0.22}] [expr {$x_feed + 0.35}] [expr {$y_tap + 0.39}]
+    rect nsd 0.3 [expr {$y_tap - 0.21}] [expr {$x_feed + 0.17}] [expr {$y_tap + 0.21}]
+    rect li 0.345 [expr {$y_tap - 0.085}] [expr {$x_feed + 0.125}] [expr {$y_tap + 0.085}]
+    rect nsc 0.425 [expr {$y_tap - 0.085}] [expr {$x_feed + 0.045}] [expr {$y_tap + 0.085}]
+    rect mcon 0.425 [expr {$y_tap - 0.085}] [expr {$x_feed + 0.045}] [expr {$y_tap + 0.085}]
+    rect m1 -0.12 [expr {$y_tap - 0.25}] [expr {$x_feed + 0.17}] [expr {$y_tap + 0.25}]
     foreach x [list $x_di $x_rs $x_rb $x_eq] {
         rect m1 [expr {$x - 0.335}] [expr {$y_prow + 0.4}] [expr {$x - 0.105}] $y_tap
     }
+    rect m1 [expr {$x_ready - 0.335}] [expr {$y_prow + 0.1}] [expr {$x_ready - 0.105}] $y_tap
     foreach s {-1 1} {
         via1 [expr {$s * 3.4}] $ring_top
-        rect m2 [expr {$s * 3.27}] $ring_top [expr {$s * 3.53}] 19.75
+        rect m2 [expr {$s * 3.27}] $ring_top [expr {$s * 3.53}] 19.81
     }
-    rect m2 1.87 19.49 3.53 19.75
-    rect m2 1.87 19.49 2.13 $y_tap
-    via1 2.0 $y_tap
+    rect m2 3.27 19.55 [expr {$x_feed + 0.13}] 19.81
+    rect m2 [expr {$x_feed - 0.13}] 19.55 [expr {$x_feed + 0.13}] $y_tap
+    via1 $x_feed $y_tap
 
     # Inverters: every drain runs from nfet to pfet, every gate is contacted on its source side
     # between the rows, and each drain feeds the next gate to the right.
@@ -394,11 +404,21 @@ proc draw {} {
         rect m1 [expr {$x + 0.105}] [expr {$y_nrow + 0.1}] [expr {$x + 0.335}] [expr {$y_prow + 0.5}]
     }
     rect poly [expr {$x_rs - 0.075}] [expr {$y_gate - 0.165}] [expr {$x_rs + 0.075}] [expr {$y_prow + 0.1}]
-    rect m1 [expr {$x_rs + 0.105}] [expr {$y_gate - 0.13}] [expr {$x_rs + 0.335}] [expr {$y_prow + 0.5}]
-    foreach x [list $x_di $x_rs $x_rb $x_eq] {
+    rect m1 [expr {$x_rs + 0.105}] [expr {$y_release_low - 0.13}] [expr {$x_rs + 0.335}] [expr {$y_prow + 0.5}]
+    foreach x [list $x_di $x_rs $x_rb $x_eq $x_ready] {
         rect poly [expr {$x - 0.385}] [expr {$y_gate - 0.165}] [expr {$x + 0.075}] [expr {$y_gate + 0.165}]
         gate_contact [expr {$x - 0.25}] $y_gate
     }
+
+    # Ready gate: one gate over both rows, the pfet's drain to release on a lower metal2 track that
+    # passes under the row's gates, ready up to the top edge
+    rect poly [expr {$x_ready - 0.075}] [expr {$y_nrow + 0.3}] [expr {$x_ready + 0.075}] [expr {$y_prow + 0.1}]
+    rect m1 [expr {$x_ready + 0.105}] [expr {$y_release_low - 0.13}] [expr {$x_ready + 0.335}] [expr {$y_prow + 0.32}]
+    via1 [expr {$x_rs + 0.22}] $y_release_low h v
+    via1 [expr {$x_ready + 0.22}] $y_release_low h v
+    rect m2 [expr {$x_rs + 0.09}] [expr {$y_release_low - 0.13}] [expr {$x_ready + 0.35}] [expr {$y_release_low + 0.13}]
+    via1 [expr {$x_ready - 0.25}] $y_gate v h
+    rect m2 [expr {$x_ready - 0.38}] [expr {$y_gate - 0.13}] [expr {$x_ready - 0.12}] $y_edge
     foreach x [list $x_di $x_rs $x_rb] {
         rect m1 [expr {$x + 0.105}] [expr {$y_gate - 0.13}] [expr {$x + 0.895}] [expr {$y_gate + 0.13}]
     }
@@ -420,6 +440,7 @@ proc draw {} {
     pin outp metal2 -1.23 10.8 -0.97 11.8 6
     pin outn metal2 0.97 10.8 1.23 11.8 7
     pin eq metal2 [expr {$x_eq + 0.09}] [expr {$y_edge - 0.3}] [expr {$x_eq + 0.35}] $y_edge 8
+    pin ready metal2 [expr {$x_ready - 0.38}] [expr {$y_edge - 0.3}] [expr {$x_ready - 0.12}] $y_edge 9
     pin xp metal2 -0.3 [expr {$y_xp - 0.13}] 0.3 [expr {$y_xp + 0.13}]
     pin xn metal2 -0.3 [expr {$y_xn - 0.13}] 0.3 [expr {$y_xn + 0.13}]
     pin decided metal2 -0.13 19.6 0.13 19.9

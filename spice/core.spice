@@ -13,7 +13,7 @@ Xhold vdd_bias vss vbp_gen vbp_held hold hold
 
 * signal path
 Xpre vdd_amp vss inp inn vbp_held amp_pd eq amp_p amp_n preamp
-Xarm vdd_latch vss clk_latch amp_p amp_n arm_p arm_n eq strongarm
+Xarm vdd_latch vss clk_latch amp_p amp_n arm_p arm_n eq ready strongarm
 Xsr vdd_latch vss arm_p arm_n pd ready out srlatch
 
 * wire loads between blocks
@@ -29,9 +29,9 @@ Cw_seq_amp_pd seq_amp_pd vss 3f
 Cw_seq_hold seq_hold vss 3f
 Cw_clk_seq clk_seq vss 4f
 Cw_clk_latch clk_latch vss 10f
-Cw_ready ready vss 11f
+Cw_ready ready vss 15f
 Cw_bias_pd bias_pd vss 3f
-Cw_amp_pd amp_pd vss 21f
+Cw_amp_pd amp_pd vss 22f
 Cw_hold hold vss 6f
 Cw_vbp_gen vbp_gen vss 2f
 Cw_vbp_held vbp_held vss 3f

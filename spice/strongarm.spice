@@ -1,5 +1,5 @@
 * StrongARM latch with NMOS input pair, precharged high while clk is low
-.subckt strongarm vdd vss clk inp inn outp outn eq
+.subckt strongarm vdd vss clk inp inn outp outn eq ready
 
 * clocked tail, two halves sharing their drain
 XMtail1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
@@ -39,22 +39,25 @@ XMep2 decided outn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1
 * The ADC moves its DAC only after its flop has taken out at the falling edge. An old input that
 * outlasts the opening by 1 ns drives the preamp back into saturation, so the equaliser stays
 * closed while the input moves. Release is pulled up at once by the decision and let down by one
-* long nfet into its MOS capacitor. On the schematic core eq falls 9.2 ns (ff_hot) to 11.9 ns
-* (fs_hot) after the falling clock edge, 0.6 to 0.9 ns later with the cell drawn, and the preamp
-* keeps at least 12 ns to amplify from zero.
-* In sleep decided and release are low. XMrs2 and XMeq2 then hold vdd across them and are hvt,
-* while XMdi2 and XMrb2 are on and can be standard-threshold.
+* long nfet into its MOS capacitor.
+* While ready is low release is held up as well, so the preamp also sits equalised through sleep
+* and through a wake until about 10 ns after the falling edge that raises ready. Its first decision
+* after a wake then starts from zero difference, whatever the input was before ready.
+* In sleep decided is low and release high, so XMrb2 holds vdd across it and is hvt like the
+* NAND's pfets.
 XMdi1 decided_b decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdi2 decided_b decided vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMrs1 release decided_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets the delay
+XMrs1 release decided_b rs_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sets the delay
+XMrs3 rs_tail ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrs2 release decided_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrs4 release ready vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrc vss release vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; about 50 fF
 
-* The release inverter trips near the nfet threshold, low at ff_hot and higher at ss_cold, where an
-* hvt pfet would hardly turn on. With its nfet doubled and both inverter pfets standard, the delay
-* at ss_cold is 1.15 times that at ff_hot instead of 1.27, so the preamp loses less time there.
-XMrb1 release_b release vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMrb2 release_b release vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The release inverter trips as release falls through the point where its pfet overcomes its nfet.
+* Its nfet is kept at minimum width, so that the trip point stays high enough at ss_cold, where
+* the hvt pfet hardly turns on.
+XMrb1 release_b release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrb2 release_b release vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMeq1 eq release_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMeq2 eq release_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends strongarm

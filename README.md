@@ -11,7 +11,7 @@ This is the comparator macro of a SAR ADC that sleeps between conversion bursts.
             ▼                      ▼                  ▼       │        │
         StrongARM ◄─ preamp ◄── vbp_held ◄─ switch ◄─ bias    │        │
             │        ▲  ▲  ▲   (1 pF MIM)  (open on pd or hold_q)      │
-            │      inp inn └── equalise (until release)       │        │
+            │      inp inn └── equalise (decided, not ready)  │        │
             ▼                                                 ▼        │
         NAND SR latch (set and reset blocked while pd or not ready) ◄──┘
             │

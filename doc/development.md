@@ -9,7 +9,7 @@ Every block is one file, and `make` builds what the benches need into `build/`.
 | `spice/bias.spice`, `layout/bias.tcl` | beta-multiplier constant-gm generator with res_high_po, start-up gated off in power-down, power-down through inverters; drawn |
 | `spice/hold.spice`, `layout/hold.tcl` | transmission gate with half-size dummies and a 1 pF cap_mim_m3_1; drawn |
 | `spice/preamp.spice`, `layout/preamp.tcl` | pfet_01v8_lvt input pair on low-threshold diode loads with a cross-coupled pair for gain and bleed sinks, an equaliser across the inner nodes, source followers to the StrongARM, tail mirrored from the held bias; drawn |
-| `spice/strongarm.spice`, `layout/strongarm.tcl` | StrongARM latch with an nfet_01v8_lvt input pair, and the preamp equaliser's drive: a NAND of its outputs and a release delay of about 10 ns; drawn |
+| `spice/strongarm.spice`, `layout/strongarm.tcl` | StrongARM latch with an nfet_01v8_lvt input pair, and the preamp equaliser's drive: a NAND of its outputs, held closed while ready is low, and a release delay of about 10 ns; drawn |
 | `spice/srlatch.spice`, `layout/srlatch.tcl` | blocking gate, NAND SR latch and output driver; drawn |
 | `spice/clockgate.spice`, `layout/clockgate.tcl` | kit cells: clock gated by pd, latch clock gate, buffers for the sequencer's outputs; drawn as one row with taps |
 | `spice/core.spice` | the analog core: all of the above, with the wire loads between them from the top cell's extraction |

@@ -9,7 +9,11 @@ cross-quad, the bleed sinks sit beside their reference diode, and the six tail u
 reference and the followers' half units share one row between dummies. The two source followers are
 mirror images beside the pair, each in its own n-well tied to its output. The StrongARM is
 mirror-symmetric about its vertical axis with its input fingers in one row (dummy ABBA dummy), and
-the SR latch is mirror-symmetric, set and reset sides alike.
+the SR latch is mirror-symmetric, set and reset sides alike. The equaliser's drive sits at the
+StrongARM's far end, away from outp and outn: the NAND of the outputs on the axis, then one row of
+inverters over the long release nfet and its MOS capacitor. The ready gate's nfet and pfet stand
+past the end of that row, where the nfet meets the long nfet's source, and ready enters on metal2
+at the far edge.
 
 The bias generator's 1:4 NMOS pair is ten 5/1 fingers in one row, B B A B B B B A B B between
 dummies, each finger on its own diffusion because the two devices' sources differ (vss and the
@@ -37,7 +41,9 @@ short as the row allows. Areas and extracted wiring are in the layout table of t
 `layout/comparator.tcl` places the six leaves and the sequencer's routed block from the flow, joins
 them by straight straps and writes the top cell and its LEF. The preamp, StrongARM and SR latch
 share one vertical axis on the right, the StrongARM upside down so that its inputs face the preamp's
-outputs and the SR latch mirrored so that arm_p and arm_n reach it without crossing. clk_latch and
+outputs and the SR latch mirrored so that arm_p and arm_n reach it without crossing. ready runs on
+from the SR latch along the lower edge and up the right side on metal3 to the StrongARM's far
+end, 10 um clear of the axis. clk_latch and
 eq enter the StrongARM with stubs of equal length on each side of the axis, so both halves see the
 same coupling (eq to amp_p and amp_n 0.273 and 0.280 fF, clk_latch to arm_p and arm_n 0.925 and
 0.928 fF, from the top cell's extraction of `make wire-loads` on 015d1d2). The hold block sits
