@@ -174,13 +174,15 @@ def summary_table(config, folder):
 
 
 def datasheet_table(config, folder):
-    """The specification's rows as an reST list-table: limit, worst figure, where, status and netlist."""
+    """The specification's rows as an reST list-table: limit, worst figure, where, status and netlist.
+    A configuration with no locked rows, such as the top cell's, lists all of its own."""
     _, rows = table_rows(config, folder)
     netlists = row_netlists(config, folder)
     out = [".. list-table::", "   :header-rows: 1", "",
            "   * - Row", "     - Limit", "     - Worst", "     - Where", "     - Status", "     - Netlist"]
+    any_locked = any(row.get("locked") for row, _, _ in rows)
     for row, _, (_, limit, worst, unit, where, _, _, status) in rows:
-        if row.get("locked"):
+        if row.get("locked") or not any_locked:
             value = f"{worst} {unit}" if worst else "not measured"
             out += [f"   * - {row['name']}", f"     - {limit} {unit}", f"     - {value}", f"     - {where or '-'}",
                     f"     - {status}", f"     - {netlist_text(netlists, row['name'])}"]

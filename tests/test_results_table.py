@@ -174,6 +174,13 @@ class Tables(unittest.TestCase):
         self.assertNotIn("logic_row", sheet)
         self.assertIn("   * - amp\n     - 12.3 um2\n     - 5.7 fF\n", sheet)
 
+    def test_a_configuration_without_locked_rows_lists_its_own_in_the_datasheet(self):
+        self.write("signoff/demo.toml", LIMITS + CONFIG.replace('include = "signoff/demo.limits.toml"\n', ""))
+        self.assertEqual(results_table.main("README.md", "signoff/demo.toml"), 0)
+        sheet = self.texts()["doc/datasheet.rst"]
+        self.assertIn("   * - logic_row\n     - at most 0 failures\n     - 0 failures\n     - tt\n", sheet)
+        self.assertIn("   * - gain_row\n     - at least 4 V/V\n", sheet)
+
     def test_the_commit_written_beside_the_run_is_named(self):
         self.write("build/signoff/demo.commit", "def5678\n")
         self.assertEqual(results_table.main("README.md", "signoff/demo.toml"), 0)
