@@ -46,7 +46,7 @@ Xcapture vflop 0 clk_b out qout capture
 .option klu
 
 .control
-save clk qout vin vdrv xcore.xpre.load_p xcore.xpre.load_n
+save clk qout vin vdrv xcore.xpre.load_p xcore.xpre.load_n xcore.eq
 tran 0.1n 0.9u 0 0.5n
 let half = v(vdrv)[0]/2
 let high_level = 0.8*v(vdrv)[0]
@@ -54,12 +54,18 @@ let low_level = 0.2*v(vdrv)[0]
 
 let errors = 0
 let worst_margin = 1
+let eq_opens = 0
+let eq_misses = 0
+let eq_earliest = 1
+let eq_latest = -1
 let k = 10
 while k <= 17
   let t_edge = k*50n
   let t_from = t_edge - 2n
   let t_to = t_edge + 20n
   let t_capture = t_edge + 49n
+  let t_fall_from = t_edge - 27n
+  let t_fall_to = t_edge - 20n
 
 * A failed measure keeps its old value, so each one starts from -1 and is tested.
   let level = -1
@@ -77,6 +83,29 @@ while k <= 17
   if t_cross < 0
     echo "edge $&k: no clock edge"
     quit 1
+  end
+
+* equaliser opening after the falling edge before this one
+  let t_clk_fall = -1
+  meas tran t_clk_fall when v(clk)=half fall=1 from=$&t_fall_from to=$&t_fall_to
+  if t_clk_fall < 0
+    echo "edge $&k: no falling clock edge"
+    quit 1
+  end
+  let t_eq_fall = -1
+  meas tran t_eq_fall when v(xcore.eq)=half fall=1 from=$&t_clk_fall to=$&t_edge
+* An undecided cycle leaves the equaliser open, so eq has no fall to find. It is counted, not failed.
+  if t_eq_fall < 0
+    let eq_misses = eq_misses + 1
+  else
+    let eq_delay = t_eq_fall - t_clk_fall
+    let eq_opens = eq_opens + 1
+    if eq_delay < eq_earliest
+      let eq_earliest = eq_delay
+    end
+    if eq_delay > eq_latest
+      let eq_latest = eq_delay
+    end
   end
 
 * amplified input of the 1 mV decisions at their edge, signed so that a right one is positive
@@ -126,5 +155,12 @@ end
 let window_margin_mv = worst_margin*1e3
 echo "window_errors = $&errors"
 echo "window_margin_mv = $&window_margin_mv"
+echo "eq_open_misses = $&eq_misses"
+if eq_opens > 0
+  let eq_open_min_ns = eq_earliest*1e9
+  let eq_open_max_ns = eq_latest*1e9
+  echo "eq_open_min_ns = $&eq_open_min_ns"
+  echo "eq_open_max_ns = $&eq_open_max_ns"
+end
 .endc
 .end

@@ -22,11 +22,14 @@ class Runs(unittest.TestCase):
     def tearDown(self):
         self.directory.cleanup()
 
-    def run_folder(self, name, errors, margin, cells=CELLS, log=None):
+    def run_folder(self, name, errors, margin, cells=CELLS, log=None, opens=(10.1, 10.6), misses=0):
         run = self.folder / name
         run.mkdir()
-        run.joinpath("run.log").write_text(
-            log if log is not None else f"window_errors = {errors}\nwindow_margin_mv = {margin}\n")
+        if log is None:
+            log = f"window_errors = {errors}\nwindow_margin_mv = {margin}\neq_open_misses = {misses}\n"
+            if opens is not None:
+                log += f"eq_open_min_ns = {opens[0]}\neq_open_max_ns = {opens[1]}\n"
+        run.joinpath("run.log").write_text(log)
         run.joinpath("cells.spice").write_text(cells)
 
     def test_longest_right_delay_and_first_wrong(self):
@@ -69,9 +72,39 @@ class Runs(unittest.TestCase):
         with self.assertRaises(record_window.BadInput):
             record_window.read_runs(self.folder)
 
+    def test_equaliser_range_spans_every_delay(self):
+        # earliest opening at the first delay of tt and at the last of ff_hot, latest the other way round
+        self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, opens=(9.74, 10.3))
+        self.run_folder("tt_cm_0.2_delay_2n", 0, 7.0, opens=(10.0, 10.5))
+        self.run_folder("tt_cm_0.2_delay_4n", 1, -2.0, opens=(10.2, 11.26))
+        self.run_folder("ff_hot_cm_0.2_delay_0.0", 0, 7.0, opens=(8.9, 9.66))
+        self.run_folder("ff_hot_cm_0.2_delay_2n", 0, 6.0, opens=(8.7, 9.2))
+        self.run_folder("ff_hot_cm_0.2_delay_4n", 0, 5.0, opens=(8.44, 9.0))
+        rows = record_window.windows(record_window.read_runs(self.folder))
+        self.assertEqual([(row["eq_open_min"], row["eq_open_max"]) for row in rows], [(8.44, 9.66), (9.74, 11.26)])
+        self.assertEqual([record_window.equaliser(row) for row in rows], ["8.4 to 9.7", "9.7 to 11.3"])
+        self.assertIn("| 8.4 to 9.7 |", record_window.table(rows))
+
+    def test_cycles_without_an_opening_are_noted(self):
+        self.run_folder("tt_cm_0.2_delay_0.0", 0, 8.0, opens=(9.8, 10.4), misses=2)
+        self.run_folder("tt_cm_0.2_delay_2n", 0, 7.0, opens=None, misses=8)
+        self.run_folder("tt_cm_0.6_delay_0.0", 0, 8.0, opens=(9.9, 10.2), misses=1)
+        self.run_folder("ss_cold_cm_0.2_delay_0.0", 4, -20.0, opens=None, misses=8)
+        runs = record_window.read_runs(self.folder)
+        self.assertEqual([run["eq_open_min"] for run in runs if run["eq_open_misses"] == 8], [None, None])
+        rows = record_window.windows(runs)
+        self.assertEqual([record_window.equaliser(row) for row in rows],
+                         ["never", "9.8 to 10.4 (10 cycles without)", "9.9 to 10.2 (1 cycle without)"])
+
     def test_missing_or_garbled_fails(self):
+        figures = "window_errors = 0\nwindow_margin_mv = 3\n"
+        opens = "eq_open_min_ns = 9.8\neq_open_max_ns = 10.4\n"
         cases = ["window_margin_mv = 3\n", "window_errors = 0\n", "window_errors = 0\nwindow_margin_mv = nan\n",
-                 "window_errors = 0.5\nwindow_margin_mv = 3\n", "window_errors = x\nwindow_margin_mv = 3\n", ""]
+                 "window_errors = 0.5\nwindow_margin_mv = 3\n", "window_errors = x\nwindow_margin_mv = 3\n", "",
+                 figures + opens, figures + "eq_open_misses = two\n" + opens,
+                 figures + "eq_open_misses = 1.5\n" + opens, figures + "eq_open_misses = 9\n",
+                 figures + "eq_open_misses = 0\n", figures + "eq_open_misses = 0\neq_open_min_ns = 9.8\n",
+                 figures + "eq_open_misses = 0\neq_open_min_ns = 10.4\neq_open_max_ns = 9.8\n"]
         for log in cases:
             with self.subTest(log=log):
                 directory = tempfile.TemporaryDirectory()
