@@ -369,3 +369,55 @@ drawn leaves' sign-off).
 
 Each figure is the worst over the row's own points: the start-up time and the loop gain at -40 and
 85 C, the droop at 85 C and the decision time at 1.7 V, -40 and 85 C.
+
+Crossings with the equaliser held by ready
+------------------------------------------
+
+The StrongARM's drive now also holds the equaliser closed while ready is low, and the inverter
+that reads its release delay changed, so the equaliser opens later at the slow corners. The
+recovery bench was run again at every crossing by ``BENCHES="recovery" crossings/run.sh -j 2`` on
+commit 1769daa, whose local changes touched neither the circuits nor this bench, with all six
+leaves extracted, and every recovering decision was right at every
+crossing and both common modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Recovery errors
+     - Margin at the load nodes (mV)
+     - Recovery time (ns)
+   * - ff_hot_low
+     - 0
+     - 6.81
+     - 1.22
+   * - ss_hot_low
+     - 0
+     - 6.93
+     - 1.57
+   * - sf_cold
+     - 0
+     - 8.95
+     - 1.20
+   * - sf_hot
+     - 0
+     - 7.36
+     - 1.23
+   * - fs_cold
+     - 0
+     - 8.78
+     - 1.22
+   * - fs_hot
+     - 0
+     - 5.55
+     - 1.63
+   * - ss_passives_low
+     - 0
+     - 9.18
+     - 1.42
+   * - ff_passives_high
+     - 0
+     - 7.24
+     - 1.21
+
+Each figure is the worse of the two common modes: the least margin and the greatest recovery time.

@@ -103,16 +103,16 @@ the next small decision can come out wrong.
    * - the step through 2 kOhm must have started by
      - 9 ns after the falling edge, for any step up to 500 mV of differential
    * - the equaliser opens (drawn StrongARM)
-     - 9.8 ns (ff_hot) to 12.8 ns (fs, 1.7 V, 85 C) after the falling edge
+     - 10.3 ns (ff, 1.9 V, 85 C) to 13.45 ns (fs, 1.7 V, 85 C) after the falling edge
 
-The window comes from ``make input-window`` of 2026-12-25 10:55 UTC on commit cef720c (input timing
+The window comes from ``make input-window`` of 2026-12-25 20:14 UTC on commit c3f44d2 (input timing
 window record), with every leaf extracted and the wire loads between blocks taken from the top
-cell's extraction; the local changes of that run were in documents only. Its bench
-(benches/window.sp) feeds 500 mV, then 1 mV of the other sign, then -500 and +1 mV, twice, each step starting the given
-delay after the falling edge with a 200 ps ramp through 2 kOhm a side, and judges all eight
-decisions from the flop. The delays swept were 0, 2, 4, 6, 8, 9, 10, 11, 12, 13 and 14 ns. The
-margin is the differential at the preamp's load nodes at the rising edge of the 1 mV decisions,
-signed so that a right decision is positive, at its worst over the four.
+cell's extraction; the local changes of that run were the layout pictures only. Its bench
+(benches/window.sp) feeds 500 mV, then 1 mV of the other sign, then -500 and +1 mV, twice, each
+step starting the given delay after the falling edge with a 200 ps ramp through 2 kOhm a side, and
+judges all eight decisions from the flop. The delays swept were 0, 2, 4, 6, 8, 9, 10, 11, 12, 13
+and 14 ns. The margin is the differential at the preamp's load nodes at the rising edge of the 1 mV
+decisions, signed so that a right decision is positive, at its worst over the four.
 
 .. list-table::
    :header-rows: 1
@@ -126,43 +126,47 @@ signed so that a right decision is positive, at its worst over the four.
    * - ff, 1.9 V, 85 C
      - 0.2 V
      - 10 ns
-     - 1.55 mV
+     - 5.60 mV
      - 11 ns
-     - 7.15 mV
+     - 7.14 mV
    * - ff, 1.9 V, 85 C
      - 0.6 V
-     - 9 ns
-     - 7.44 mV
      - 10 ns
-     - 7.57 mV
+     - 5.48 mV
+     - 11 ns
+     - 7.55 mV
    * - ss, 1.7 V, -40 C
      - 0.2 V
-     - 11 ns
-     - 7.91 mV
-     - 12 ns
-     - 9.27 mV
+     - 13 ns
+     - 4.24 mV
+     - 14 ns
+     - 8.88 mV
    * - ss, 1.7 V, -40 C
      - 0.6 V
-     - 11 ns
-     - 7.78 mV
-     - 12 ns
-     - 9.15 mV
+     - 13 ns
+     - 3.25 mV
+     - 14 ns
+     - 8.73 mV
    * - tt, 1.8 V, 27 C
      - 0.2 V
-     - 10 ns
-     - 6.50 mV
      - 11 ns
-     - 8.41 mV
+     - 2.57 mV
+     - 12 ns
+     - 8.34 mV
    * - tt, 1.8 V, 27 C
      - 0.6 V
      - 10 ns
-     - 6.24 mV
+     - 8.49 mV
      - 11 ns
-     - 8.42 mV
+     - 8.34 mV
 
-Every decision was right up to 9 ns at ff, 1.9 V, 85 C (10 ns at 0.2 V), up to 10 ns at tt and up
-to 11 ns at ss, 1.7 V, -40 C, at both common modes. The equaliser's opening was read in scratch
-copies of the window bench that also measure eq, on commit 5cb205a with every drawn cell extracted.
+Every decision was right up to 10 ns at ff, 1.9 V, 85 C and at tt (11 ns at tt and 0.2 V), and up
+to 13 ns at ss, 1.7 V, -40 C, at both common modes, so the 9 ns above keeps a nanosecond in hand
+at the fast corner, where the equaliser opens first. The equaliser's opening is the record's own
+column, the delay from the falling edge to its drive falling through half the supply. It opens
+latest at the fs crossing (fs, 1.7 V, 85 C), 13.45 ns after the edge, where the same bench at
+delays of 0, 9 and 10 ns decided everything right with 5.55 mV of margin at worst (a scratch run of
+the window bench on c3f44d2 at both common modes).
 
 With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
 every corner and both common modes. They are the project's own rows, beyond the specification's,

@@ -328,8 +328,9 @@ from the window bench written for the datasheet's input timing.
        on the schematic core of 1362f68).
      - breaks function inside a SAR
      - A release delay in the StrongARM's drive (a 0.42/7.8 nfet into a 50 fF MOS capacitor)
-       keeps the equaliser closed 9.8 to 12.8 ns past the falling edge on the drawn cell (scratch
-       runs on 5cb205a), so the input may move during that time.
+       keeps the equaliser closed 10.3 to 13.45 ns past the falling edge on the drawn cell (input
+       timing window record on c3f44d2, and a scratch run of its bench at fs, 1.7 V, 85 C), so the
+       input may move during that time.
      - window bench (``make input-window``, input timing window record); the window in the
        datasheet
 
