@@ -169,8 +169,10 @@ delays of 0, 9 and 10 ns decided everything right with 5.55 mV of margin at wors
 the window bench on c3f44d2 at both common modes).
 
 With the step at the falling edge itself, the recovery and SAR benches hold the same behaviour at
-every corner and both common modes. They are the project's own rows, beyond the specification's,
-and these figures are from the CI run of commit c7897a6 with every leaf extracted.
+every corner and both common modes, and the top cell's wake_overdrive_errors row holds it for the
+first decision after a wake. They are the project's own rows, beyond the specification's, and
+these figures are from the CI run of commit 8c4c0c6 with every leaf extracted (the whole top cell
+for the last row).
 
 .. list-table::
    :header-rows: 1
@@ -187,12 +189,17 @@ and these figures are from the CI run of commit c7897a6 with every leaf extracte
    * - recovery_time
      - clock to out of those 1 mV decisions
      - 5 ns
-     - 1.426 ns (ss_cold)
+     - 1.431 ns (ss_cold)
    * - sar_errors
      - wrong decisions in three 10-bit conversions from an ideal 1 V DAC near the 255/256, 511/512
        and 767/768 transitions (residues under 1 mV not judged)
      - 0
      - 0
+   * - wake_overdrive_errors
+     - wrong first decisions of 1 or 2 mV after two cold and three warm wakes, the input held at 20
+       or 100 mV of the other sign until the falling edge that raises ready
+     - 0
+     - 0 of 60
 
 The model carries no memory of the last input, which is right only inside this window.
 
@@ -249,7 +256,7 @@ discharging, so it reads above the settled current: at ss_cold, 2.56 nA there in
 
 .. results comparator: start
 
-Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 20:48 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -274,14 +281,14 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - decision_time
      - at most 5 ns
-     - 1.5638 ns
+     - 1.5687 ns
      - ss_cold cm=0.6 temp=85 vdd=1.7
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - offset_sigma
      - at most 4 mV
-     - 2.3413 mV
-     - tt cm=0.2, sigma of 30 samples
+     - 2.4585 mV
+     - tt cm=0.6, sigma of 30 samples
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - noise
@@ -292,25 +299,25 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c
      - extracted bias, hold, preamp, strongarm
    * - wakeup
      - at most 200 ns
-     - 75.477 ns
+     - 75.492 ns
      - ss_cold cm=0.6 temp=85
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - cold_start
      - at most 2 us
-     - 0.67529 us
+     - 0.67531 us
      - ss_cold
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - active_current
      - at most 110 uA
-     - 68.517 uA
+     - 67.846 uA
      - tt
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - powerdown_current
      - at most 200 nA
-     - 10.593 nA
+     - 10.589 nA
      - ff_hot
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
@@ -322,7 +329,7 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c
      - extracted bias, hold
    * - model_agreement
      - at most 20 %
-     - 10.608 %
+     - 10.502 %
      - ss_cold
      - met on the schematic
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
@@ -352,13 +359,13 @@ Run: ``signoff run signoff/comparator.toml`` of 2026-12-25 11:15 UTC on commit c
      - no SPICE netlist (logic or flow)
    * - offset_sigma_stretch
      - at most 2 mV
-     - 2.3413 mV
-     - tt cm=0.2, sigma of 30 samples
+     - 2.4585 mV
+     - tt cm=0.6, sigma of 30 samples
      - missed on the schematic (stretch)
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
    * - wakeup_stretch
      - at most 100 ns
-     - 75.477 ns
+     - 75.492 ns
      - ss_cold cm=0.6 temp=85
      - met on the schematic (stretch)
      - extracted bias, clockgate, hold, preamp, srlatch, strongarm
@@ -373,7 +380,7 @@ warm wakes with 20 or 100 mV of the other sign held until the falling edge that 
 
 .. results macro: start
 
-Run: ``signoff run signoff/macro.toml`` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/macro.toml`` of 2026-12-25 20:44 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +391,24 @@ Run: ``signoff run signoff/macro.toml`` of 2026-12-25 11:08 UTC on commit c7897a
      - Where
      - Status
      - Netlist
+   * - macro_wake_errors
+     - at most 0 decisions
+     - 0 decisions
+     - tt temp=85
+     - met
+     - extracted comparator
+   * - macro_wakeup
+     - at most 200 ns
+     - 75.662 ns
+     - fs_hot temp=85
+     - met
+     - extracted comparator
+   * - wake_overdrive_errors
+     - at most 0 decisions
+     - 0 decisions
+     - tt before=0.02 cm=0.2
+     - met
+     - extracted comparator
 
 .. results macro: end
 
@@ -465,9 +490,9 @@ Area
 ----
 
 Every leaf of the macro is drawn. The areas are the bounding boxes that the drawn cells' sign-off
-gives (``signoff run signoff/core.toml`` on commit 45f679d, 2026-12-25). The preamp holds the
-equaliser, and the StrongARM the equaliser's NAND and release delay. The clock gate's box includes
-the well overhang of its row of kit cells, which itself is 63.8 um2.
+gives (``signoff run signoff/core.toml`` in the CI run of commit 8c4c0c6, 2026-12-25). The preamp
+holds the equaliser, and the StrongARM the equaliser's NAND, its ready gate and the release delay.
+The clock gate's box includes the well overhang of its row of kit cells, which itself is 63.8 um2.
 
 .. list-table::
    :header-rows: 1
@@ -477,7 +502,7 @@ the well overhang of its row of kit cells, which itself is 63.8 um2.
    * - preamp
      - 1445.8 um2
    * - StrongARM
-     - 212.3 um2
+     - 240.2 um2
    * - SR latch
      - 143.9 um2
    * - hold switch and 1 pF capacitor
@@ -487,7 +512,7 @@ the well overhang of its row of kit cells, which itself is 63.8 um2.
    * - clock gate
      - 76.3 um2
    * - six leaves, the sum
-     - 3339.5 um2
+     - 3367.5 um2
 
 The hold capacitor is a 22.2 um square of cap_mim_m3_1 (493 um2), its top plate on the held node
 and its bottom plate on vdd, which shields the held node from the wiring below. The sequencer,
@@ -500,7 +525,7 @@ them here after its run:
 
 .. layout macro: start
 
-Run: ``signoff run signoff/macro.toml`` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: ``signoff run signoff/macro.toml`` of 2026-12-25 20:44 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +535,7 @@ Run: ``signoff run signoff/macro.toml`` of 2026-12-25 11:08 UTC on commit c7897a
      - Wiring capacitance
    * - comparator
      - 7868.4 um2
-     - 923.2 fF
+     - 928.3 fF
 
 .. layout macro: end
 
@@ -529,12 +554,12 @@ the decision time::
 where v is the input plus offset plus noise. A decision that would take longer than half a clock
 period is lost, and out holds. The parameters are read at time zero from a small text file named by
 ``+comparator_params=FILE``. This is the file that the model bench wrote at tt in the CI run of
-commit c7897a6:
+commit 8c4c0c6:
 
 .. code-block:: text
 
-   t0_ns = 1.057053
-   tau_ns = 0.017349
+   t0_ns = 1.059124
+   tau_ns = 0.017907
    v0_mv = 1
    offset_sigma_mv = 2.998800
    noise_mv = 0.167642
@@ -550,9 +575,10 @@ model_agreement row above). The decision time hardly depends on the input size, 
 is the clock path and the SR latch, so a line fitted at 10 and 100 mV reads the 1 mV decision a few
 per cent early. The model carries no hysteresis, memory or kickback from one decision to the next.
 The drawn core has no memory to speak of either, as long as its input keeps to the timing window
-above: its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.6 ps of those
-after 1 mV at every corner, against decision times of 1.10 to 1.42 ns (memory_ps of the model
-bench, CI run of commit c7897a6 with every leaf extracted).
+above, and the first decision after a wake is amplified from an equalised state like any other:
+its 1 mV decisions right after 100 or 400 mV of the other sign came within 1.8 ps of those after
+1 mV at every corner, against decision times of 1.10 to 1.43 ns (memory_ps of the model bench, CI
+run of commit 8c4c0c6 with every leaf extracted).
 
 A 10-bit SAR conversion of a slow ramp with the model at tt (``make sar-record``, an ideal DAC) gave
 a worst DNL of -0.20 LSB, a worst INL of +0.18 LSB and no missing codes. The record and its run are

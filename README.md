@@ -25,27 +25,27 @@ Each table is written by `scripts/results_table.py` from the sign-off run that i
 ### Macro
 
 <!-- results comparator: start -->
-Run: `signoff run signoff/comparator.toml` of 2026-12-25 11:15 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: `signoff run signoff/comparator.toml` of 2026-12-25 20:48 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Status | Extracted |
 |---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | decisions | met on the schematic | yes |
 | function | at most 0 | 0 | decisions | met on the schematic | yes |
-| decision_time | at most 5 | 1.5638 | ns | met on the schematic | yes |
-| offset_sigma | at most 4 | 2.3413 | mV | met on the schematic | yes |
+| decision_time | at most 5 | 1.5687 | ns | met on the schematic | yes |
+| offset_sigma | at most 4 | 2.4585 | mV | met on the schematic | yes |
 | noise | at most 0.8 | 0.21687 | mV rms | met on the schematic | yes |
-| wakeup | at most 200 | 75.477 | ns | met on the schematic | yes |
-| cold_start | at most 2 | 0.67529 | us | met on the schematic | yes |
-| active_current | at most 110 | 68.517 | uA | met on the schematic | yes |
-| powerdown_current | at most 200 | 10.593 | nA | met on the schematic | yes |
+| wakeup | at most 200 | 75.492 | ns | met on the schematic | yes |
+| cold_start | at most 2 | 0.67531 | us | met on the schematic | yes |
+| active_current | at most 110 | 67.846 | uA | met on the schematic | yes |
+| powerdown_current | at most 200 | 10.589 | nA | met on the schematic | yes |
 | bias_startup | at most 2 | 0.20884 | us | met on the schematic | yes |
-| model_agreement | at most 20 | 10.608 | % | met on the schematic | yes |
+| model_agreement | at most 20 | 10.502 | % | met on the schematic | yes |
 | logic_bench | at most 0 | 0 | failures | met | logic or flow |
 | flow_setup_slack | at least 0 | 11.945 | ns | met | logic or flow |
 | flow_hold_slack | at least 0 | 0.1901 | ns | met | logic or flow |
 | flow_violations | at most 0 | 0 | violations | met | logic or flow |
-| offset_sigma_stretch | at most 2 | 2.3413 | mV | missed on the schematic (stretch) | yes |
-| wakeup_stretch | at most 100 | 75.477 | ns | met on the schematic (stretch) | yes |
+| offset_sigma_stretch | at most 2 | 2.4585 | mV | missed on the schematic (stretch) | yes |
+| wakeup_stretch | at most 100 | 75.492 | ns | met on the schematic (stretch) | yes |
 | bias_restart | at most 10 | 1 | cycles | met on the schematic | yes |
 | hold_droop | at most 2 | 0.2658 | mV | met on the schematic | yes |
 | hold_step | at most 5 | 0.9166 | mV | met on the schematic | yes |
@@ -54,9 +54,9 @@ Run: `signoff run signoff/comparator.toml` of 2026-12-25 11:15 UTC on commit c78
 | preamp_hysteresis | at most 0.2 | 0.080245 | mV | met on the schematic | yes |
 | preamp_settle | at most 25 | 23.011 | ns | met on the schematic | yes |
 | recovery_errors | at most 0 | 0 | decisions | met on the schematic | yes |
-| recovery_time | at most 5 | 1.426 | ns | met on the schematic | yes |
+| recovery_time | at most 5 | 1.431 | ns | met on the schematic | yes |
 | sar_errors | at most 0 | 0 | decisions | met on the schematic | yes |
-| model_tdec_1mv | at most 5 | 1.272 | ns | met on the schematic | yes |
+| model_tdec_1mv | at most 5 | 1.28 | ns | met on the schematic | yes |
 <!-- results comparator: end -->
 
 ### Drawn leaves
@@ -64,14 +64,14 @@ Run: `signoff run signoff/comparator.toml` of 2026-12-25 11:15 UTC on commit c78
 Each drawn leaf has one row of its own from a short bench of drawn cells, beside its DRC and LVS, and the extra corner fs_hot (fs, 1.7 V, 85 C) holds the crossing where the first-cut preamp failed.
 
 <!-- results core: start -->
-Run: `signoff run signoff/core.toml` of 2026-12-25 11:07 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: `signoff run signoff/core.toml` of 2026-12-25 20:29 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Status | Extracted |
 |---|---|---|---|---|---|
 | preamp_gain_drawn | at least 4 | 6.0462 | V/V | met | yes |
 | preamp_gain_fs | at least 4 | 6.0462 | V/V | met | yes |
-| strongarm_decision | at most 2.5 | 1.0006 | ns | met | yes |
-| srlatch_delay | at most 1 | 0.5205 | ns | met | yes |
+| strongarm_decision | at most 2.5 | 1.0016 | ns | met | yes |
+| srlatch_delay | at most 1 | 0.5251 | ns | met | yes |
 | hold_cell_step | at most 5 | 0.60248 | mV | met | yes |
 | hold_cell_droop | at most 2 | 0.0846 | mV | met | yes |
 | bias_unit_current_drawn | at least 3.5, at most 9 | 3.6959 | uA | met | yes |
@@ -81,12 +81,13 @@ Run: `signoff run signoff/core.toml` of 2026-12-25 11:07 UTC on commit c7897a6, 
 ### Top cell
 
 <!-- results macro: start -->
-Run: `signoff run signoff/macro.toml` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: `signoff run signoff/macro.toml` of 2026-12-25 20:44 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Status | Extracted |
 |---|---|---|---|---|---|
 | macro_wake_errors | at most 0 | 0 | decisions | met | yes |
-| macro_wakeup | at most 200 | 75.66 | ns | met | yes |
+| macro_wakeup | at most 200 | 75.662 | ns | met | yes |
+| wake_overdrive_errors | at most 0 | 0 | decisions | met | yes |
 <!-- results macro: end -->
 
 ## Pins
@@ -106,11 +107,11 @@ Run: `signoff run signoff/macro.toml` of 2026-12-25 11:08 UTC on commit c7897a6,
 The top cell places the six drawn leaves and the sequencer's routed block (68.9 um by 114.2 um in the LEF check of the sign-off run below, picture in the [layout notes](doc/layout.md)). `make` writes its GDS and its LEF to `build/layout/` (`comparator.gds`, `comparator.lef`). The LEF is of class BLOCK, and its obstructions cover the whole cell on metal1 to metal4 and metal5 over the hold capacitor, so a power grid above keeps off the held node. Its area comes from its own sign-off (`signoff/macro.toml`), and the areas of the leaves are in the datasheet.
 
 <!-- layout macro: start -->
-Run: `signoff run signoff/macro.toml` of 2026-12-25 11:08 UTC on commit c7897a6, verdict SIGNOFF PASS.
+Run: `signoff run signoff/macro.toml` of 2026-12-25 20:44 UTC on commit 8c4c0c6, verdict SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
-| comparator | 7868.4 um2 | 923.2 fF |
+| comparator | 7868.4 um2 | 928.3 fF |
 <!-- layout macro: end -->
 
 ## Sign-off and tests

@@ -1,5 +1,7 @@
 # CI wall time
 
+In the clean-clone CI run of commit 8c4c0c6 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 1649 s on the machine of 8 cores, as printed by the command itself: 1444 s for the macro's rows and 101 s for its three planted faults, with the drawn leaves' configuration (386 s of rows and 11 s for its two faults) and the top cell's (1301 s of rows and 7 s for its fault) running beside them. The top cell's new wake_overdrive bench, twelve runs of the whole extracted macro at trtol 1, took 131 run-minutes (the longest run 12.5 minutes), and it ran beside the macro's rows for most of their time, so every bench took longer: the function bench 80.0 run-minutes against 35.7 in the run of c7897a6, and the offset bench 45.7 against 12.8. The whole stays within the 30 minutes that CI aims at, with little to spare on a slow day.
+
 In the clean-clone CI run of commit c7897a6 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 794 s on the machine of 8 cores, as printed by the command itself: 656 s for the macro's rows and 69 s for its three planted faults, with the drawn leaves' configuration (240 s of rows and 8 s for its two faults) and the top cell's (278 s for the warm wake of the whole extracted macro at four corners, 6 s for its fault, and about 20 s for its DRC, LVS, extraction and LEF) running beside them, and the rest for the build and the unit tests. The top cell's configuration adds four runs of 1 to 2 minutes each, and its build, the top cell with its LEF, adds a few seconds after the flow.
 
 In the clean-clone CI run of commit 6a5db25 (`bash .ci/run` with an empty HOME, 2026-12-25), the whole of `make check` took 587 s on the machine of 8 cores, as printed by the command itself: 467 s for the macro's rows and 63 s for its three planted faults, with the drawn leaves' configuration (128 s of rows and 7 s for its two faults) running beside them, and the rest for the build and the unit tests. That run was the first with all six leaves extracted in every bench of the macro; drawing the bias generator, the hold block and the clock gate added no time that stands out from the spread between runs, and their three benches in the drawn leaves' configuration take about 2 run-minutes at each corner.
@@ -20,5 +22,6 @@ In the clean-clone CI run of commit 33cc892 (`bash .ci/run` with an empty HOME, 
 | 8 | 1e904d2 | recovery bench and SAR bench added (rows recovery_errors, recovery_time, sar_errors), model bench with falling sizes; the equaliser and its release delay in the circuits | 677 s |
 | 9 | 6a5db25 | every leaf drawn and simulated extracted in the macro (bias generator, hold block and clock gate added); the drawn leaves' configuration gained three benches at four corners and one fault | 587 s |
 | 10 | c7897a6 | the top cell's own configuration (DRC, LVS, extraction, LEF, the whole-macro warm wake at four corners and one fault) beside the other two; wire loads between blocks from the top cell's extraction | 794 s |
+| 11 | 8c4c0c6 | the top cell's wake_overdrive bench (twelve runs of the whole extracted macro, five wakes each, trtol 1, the clock stopped through each sleep) | 1649 s |
 
 signoff starts the rows in the order of the locked limits, eight runs at a time, and a run takes about 2.4 times as long with eight beside it as with three, so the whole is set by the run-seconds of work. In the run of 33cc892 the macro's rows took about 8,900 run-seconds: the function bench 3346 (six runs), the offset bench 2164 (60 runs), the wakeup bench 842 (six runs), the current bench 802 (three runs, which start late by the row order and end last) and the decision bench 625 (twelve runs).
