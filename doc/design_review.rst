@@ -304,11 +304,11 @@ from the window bench written for the datasheet's input timing.
        resolved 0 V and 50 uV within 0.7 to 1 ns, and the 1 mV decision after each was right.
      - recovery bench (0 V and 50 uV after 100 mV, each followed by 1 mV of both signs)
    * - 26
-     - With ready low the equaliser stayed open, and the first decision after a wake followed the
-       input held before ready (100 mV, then 1 mV of the other sign: wrong at tt).
+     - With ready low the equaliser stayed open, so a wake's first decision followed the input held
+       before ready (20 mV, then 1 mV of the other sign: wrong at ss_cold).
      - breaks function
-     - ready low holds the equaliser closed.
-     - wake_overdrive_errors row (top cell)
+     - ready low closes it.
+     - wake_overdrive_errors (top cell)
    * - 27
      - The equaliser's channel charge and its mismatch leave a residue at load_p and load_n when it
        opens, and the step couples back to the inputs through the pair's Cgd into 2 kOhm.
