@@ -178,7 +178,9 @@ Rule faults met on the way
    generated pfet's n-well 0.31 um below its diffusion (diff/tap.9), gate contacts too near the pfet
    diffusion (licon.9 with psdm.5a), the n-tap implant merging with the capacitor's (nsdm.2) and
    the tap contacts' local-interconnect enclosure (li.5). The pfet row was raised, the poly bridge
-   widened and the tap shortened.
+   widened and the tap shortened. The ready gate's lower release track first put its via's metal1
+   0.13 um above the new nfet's drain contact (met1.2 in both decks); the via now has its metal1
+   extension across the track, not along it.
 
 Equaliser NAND against the StrongARM's balance
    The NAND that drives the equaliser hangs on outp and outn. As first drawn (b12f170) it moved the

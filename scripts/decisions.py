@@ -168,34 +168,40 @@ def count_errors(wave, vdd):
     return {"errors": wrong + missing + early, "wrong": wrong, "missing": missing, "early_moves": early, "decisions": valid}
 
 
-def wake_times(wave, vdd):
-    """For each release of pd (those where a vector measure is high, if there is one): the time to the first
-    decision after ready, or None where that decision is wrong or does not move out."""
+def wakes(wave, vdd):
+    """Each release of pd (those where a vector measure is high, if there is one), with the first rise
+    of ready after it and the first rising clock edge after that, each None where there is none."""
     time = vector(wave, "time")
     releases = crossings(time, vector(wave, "pd"), vdd / 2, False)
     if "measure" in wave:
         releases = releases[sample(time, wave["measure"], releases) > 0.5]
-    ready = vector(wave, "ready")
-    out = vector(wave, "out")
+    if not len(releases):
+        raise BadInput("pd is never released")
+    readies = crossings(time, vector(wave, "ready"), vdd / 2, True)
     rises = crossings(time, vector(wave, "clk"), vdd / 2, True)
-    rows = decisions(wave, vdd)
-    readies = crossings(time, ready, vdd / 2, True)
-    results = []
+    result = []
     for release in releases:
         ups = readies[readies > release]
-        if not len(ups):
-            results.append(None)
-            continue
-        edges = rises[rises > ups[0]]
-        row = next((row for row in rows if len(edges) and abs(row["edge"] - edges[0]) < 1e-12), None)
+        edges = rises[rises > ups[0]] if len(ups) else rises[:0]
+        result.append((release, ups[0] if len(ups) else None, edges[0] if len(edges) else None))
+    return result
+
+
+def wake_times(wave, vdd):
+    """For each release of pd (those where a vector measure is high, if there is one): the time to the first
+    decision after ready, or None where that decision is wrong or does not move out."""
+    time = vector(wave, "time")
+    out = vector(wave, "out")
+    rows = decisions(wave, vdd)
+    results = []
+    for release, _, edge in wakes(wave, vdd):
+        row = next((row for row in rows if edge is not None and abs(row["edge"] - edge) < 1e-12), None)
         if row is None or not row["ready"] or row["out"] != row["expected"]:
             results.append(None)
             continue
         moves = crossings(time, out, vdd / 2, row["expected"])
         moves = moves[(moves > row["edge"]) & (moves < row["edge"] + HALF_PERIOD)]
         results.append(moves[0] - release if len(moves) else None)
-    if not len(releases):
-        raise BadInput("pd is never released")
     return results
 
 
@@ -252,22 +258,15 @@ def check_overdrive(wave, vdd):
     times as large."""
     time = vector(wave, "time")
     vin = vector(wave, "vin")
-    releases = crossings(time, vector(wave, "pd"), vdd / 2, False)
-    readies = crossings(time, vector(wave, "ready"), vdd / 2, True)
     falls = crossings(time, vector(wave, "clk"), vdd / 2, False)
-    rises = crossings(time, vector(wave, "clk"), vdd / 2, True)
-    if not len(releases):
-        raise BadInput("pd is never released")
-    for number, release in enumerate(releases, 1):
-        ups = readies[readies > release]
-        if not len(ups):
+    for number, (release, up, after) in enumerate(wakes(wave, vdd), 1):
+        if up is None:
             raise BadInput(f"wake {number}: ready never rises")
-        edge = falls[(falls < ups[0]) & (falls > ups[0] - READY_DELAY)]
-        after = rises[rises > ups[0]]
-        if not len(edge) or not len(after):
-            raise BadInput(f"wake {number}: ready rises {ups[0] * 1e9:.3f} ns, not just after a falling edge")
+        edge = falls[(falls < up) & (falls > up - READY_DELAY)]
+        if not len(edge) or after is None:
+            raise BadInput(f"wake {number}: ready rises {up * 1e9:.3f} ns, not just after a falling edge")
         held = vin[(time >= release) & (time <= edge[-1] - INPUT_EDGE)]
-        first = sample(time, vin, after[0])
+        first = sample(time, vin, after)
         if not len(held) or numpy.any(held * first >= 0) or numpy.any(numpy.abs(held) < OVERDRIVE * abs(first)):
             raise BadInput(f"wake {number}: the input does not hold a large input of the other sign until the falling edge that raises ready")
 
